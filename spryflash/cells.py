@@ -1,0 +1,44 @@
+from spryflash.primitives import DevicePair, LogicCell, RingedDevice
+
+
+def primitives():
+    return [
+        DevicePair("nfet_01v8", 1.0, 0.15, 2, "cc"),
+        DevicePair("nfet_01v8", 2.0, 0.5, 4, "cc"),
+        DevicePair("nfet_01v8_lvt", 0.42, 0.15, 1, "id", common_source=True),
+        DevicePair("nfet_01v8_lvt", 3.0, 1.0, 3, "id", common_source=True),
+        DevicePair("pfet_01v8", 0.5, 0.15, 2, "id"),
+        DevicePair("pfet_01v8", 2.5, 0.3, 4, "id", common_source=True),
+        DevicePair("pfet_01v8_lvt", 1.0, 0.35, 2, "cc", common_source=True),
+        DevicePair("pfet_01v8_lvt", 4.0, 0.5, 4, "cc"),
+        RingedDevice("ptap", 3.0, 3.0),
+        RingedDevice("ptap", 6.0, 4.0),
+        RingedDevice("nwell", 3.0, 3.0),
+        RingedDevice("nwell", 6.0, 4.0),
+        LogicCell("nand2", 1.0, 1.0),
+        LogicCell("nand2", 2.0, 2.0),
+        LogicCell("inv", 0.5, 1.0),
+    ]
+
+
+def comparator():
+    from spryflash.layout.comparator import Comparator
+
+    cells = {}
+    for variant in ("narrow", "wide"):
+        top = Comparator(variant)
+        for part in top.subprimitives():
+            cells.setdefault(part.name, part)
+        cells[top.name] = top
+    return list(cells.values())
+
+
+def everything():
+    cells = {}
+    for group in (primitives, comparator):
+        for cell in group():
+            cells.setdefault(cell.name, cell)
+    return list(cells.values())
+
+
+GROUPS = {"primitives": primitives, "comparator": comparator, "all": everything}

@@ -1,0 +1,165 @@
+from .base import Device, Primitive
+from .geometry import Layout, Rect, centred, on_grid, snap
+from .guardring import GuardRing
+from .mos import DIFF_SPACE, DIFF_TAP_SPACE, Finger, ParameterError, check_device, polarity, tag
+
+STYLES = ("cc", "id")
+BUS_FIRST = 0.30       # diffusion edge to the first bus centre
+BUS_PITCH = 0.50
+BUS_HALF = 0.18        # m2 around a via1
+STRIP_HALF = 0.115     # the generator's m1 over a diffusion contact
+RING_CLEARANCE = 0.36  # gate bus centre to the ring's inner tap edge
+
+
+def head_offset(buses):
+    """Diffusion edge to gate-bus centre, so that the gate's m2 line clears the last bus."""
+    offset = BUS_FIRST + (buses - 1) * BUS_PITCH + 2 * BUS_HALF + 0.14
+    offset = snap(offset + 0.005)
+    while not on_grid(offset + 0.035, 0.01):
+        offset = snap(offset + 0.005)
+    return offset
+
+
+class DevicePair(Primitive):
+    """Two matched transistors A and B in one row, with a dummy finger at each end and a guard ring.
+
+    Drains leave on m2 buses above the row, sources below it, and each gate on an m2
+    line beyond its buses; every line runs the full width of the cell.
+    """
+
+    def __init__(self, flavour, w, l, fingers, style="cc", common_source=False, name=None):
+        check_device(flavour, w, l)
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise ParameterError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+        if style not in STYLES:
+            raise ParameterError(f"unknown style '{style}'; known: cc (common centroid), id (interdigitated)")
+        if style == "cc" and fingers % 2:
+            raise ParameterError(f"a common-centroid pair needs an even finger count, not {fingers}")
+        self.flavour, self.w, self.l, self.fingers_per_device = flavour, w, l, fingers
+        self.style, self.common_source = style, common_source
+        self._name = name
+        self.polarity = polarity(flavour)
+        self.ring_kind = "ptap" if self.polarity == "n" else "nwell"
+
+        self.top_buses = ("DA", "DB")
+        self.bottom_buses = ("S",) if common_source else ("SA", "SB")
+        self.finger_a = Finger(flavour, w, l, "top", head_offset(len(self.top_buses)))
+        self.finger_b = Finger(flavour, w, l, "bottom", head_offset(len(self.bottom_buses)))
+
+    @property
+    def name(self):
+        source = "s" if self.common_source else "ss"
+        return self._name or (f"sf_pair_{self.flavour}_{self.style}{source}_w{tag(self.w)}"
+                              f"_l{tag(self.l)}_f{self.fingers_per_device}")
+
+    @property
+    def ports(self):
+        if self.common_source:
+            return ("DA", "GA", "DB", "GB", "S", "B")
+        return ("DA", "GA", "SA", "DB", "GB", "SB", "B")
+
+    @property
+    def sequence(self):
+        count = self.fingers_per_device
+        core = "ABBA" * (count // 2) if self.style == "cc" else "AB" * count
+        return "D" + core + "D"
+
+    @property
+    def pitch(self):
+        return snap(2 * self.finger_a.half_width + DIFF_SPACE)
+
+    def strip_x(self, index):
+        return snap((index - (len(self.sequence) - 1) / 2) * self.pitch)
+
+    def source_net(self, role):
+        return "S" if self.common_source else "S" + role
+
+    # SCHEMATIC
+    def devices(self):
+        model = "sky130_fd_pr__" + self.flavour
+        devices, counts = [], {"A": 0, "B": 0, "D": 0}
+        for role in self.sequence:
+            counts[role] += 1
+            if role == "D":
+                devices.append(Device(f"DUMMY{counts[role]}", "B", "B", "B", "B", model, self.w, self.l))
+            else:
+                devices.append(Device(f"{role}{counts[role]}", "D" + role, "G" + role,
+                                      self.source_net(role), "B", model, self.w, self.l))
+        return devices
+
+    def fingers(self):
+        return [self.finger_a, self.finger_b]
+
+    # LAYOUT
+    def geometry(self):
+        w = self.w
+        top_y = {net: snap(w / 2 + BUS_FIRST + index * BUS_PITCH) for index, net in enumerate(self.top_buses)}
+        bottom_y = {net: snap(-(w / 2 + BUS_FIRST + index * BUS_PITCH)) for index, net in enumerate(self.bottom_buses)}
+        gate_a = snap(self.finger_a.head_y)
+        gate_b = snap(self.finger_b.head_y)
+        last = len(self.sequence) - 1
+        outer_left = self.strip_x(0) - self.finger_a.half_width - DIFF_TAP_SPACE
+        outer_right = self.strip_x(last) + self.finger_a.half_width + DIFF_TAP_SPACE
+        box = Rect(snap(outer_left), snap(gate_b - RING_CLEARANCE), snap(outer_right), snap(gate_a + RING_CLEARANCE))
+        if not on_grid(box.height):
+            box = Rect(box.x0, snap(box.y0 - 0.005), box.x1, box.y1)
+        return top_y, bottom_y, gate_a, gate_b, GuardRing(self.ring_kind, box, name=self.name + "_ring")
+
+    def layout(self):
+        cell = Layout(self.name)
+        top_y, bottom_y, gate_a, gate_b, ring = self.geometry()
+        ring.draw(cell)
+        left = snap(ring.centre.x0 - 0.115)
+        right = snap(ring.centre.x1 + 0.115)
+
+        # FINGERS
+        gate_x = {"A": [], "B": []}
+        for index, role in enumerate(self.sequence):
+            finger = self.finger_b if role == "B" else self.finger_a
+            x = self.strip_x(index)
+            cell.place(finger.name, x, -finger.diff_y, finger.bbox())
+            drain_left = index % 2 == 0
+            contact = finger.contact_x
+            drain_x = x - contact if drain_left else x + contact
+            source_x = x + contact if drain_left else x - contact
+            if role == "D":
+                self._tie_dummy(cell, ring, x, finger, outer_x=x - contact if index == 0 else x + contact,
+                                gate_y=gate_a)
+                continue
+            gate_x[role].append(x)
+            self._strap(cell, drain_x, top_y["D" + role], up=True)
+            self._strap(cell, source_x, bottom_y[self.source_net(role)], up=False)
+
+        # BUSES
+        for net, y in {**top_y, **bottom_y}.items():
+            cell.paint("metal2", Rect(left, y - BUS_HALF, right, y + BUS_HALF))
+            cell.pin(net, "metal2", Rect(left, y - BUS_HALF, left + 0.36, y + BUS_HALF))
+            cell.access(net, "metal2", y, left, right)
+
+        # GATES
+        for role, y, finger in (("A", gate_a, self.finger_a), ("B", gate_b, self.finger_b)):
+            xs = gate_x[role]
+            half = finger.head_width / 2
+            cell.paint("locali", Rect(min(xs) - half, y - 0.085, max(xs) + half, y + 0.085))
+            cell.via("mcon", centred(xs[0], y, 0.17, 0.17))
+            cell.via("via1", centred(xs[0], y, 0.26, 0.26))
+            cell.paint("metal2", Rect(left, y - BUS_HALF, right, y + BUS_HALF))
+            cell.pin("G" + role, "metal2", Rect(left, y - BUS_HALF, left + 0.36, y + BUS_HALF))
+            cell.access("G" + role, "metal2", y, left, right)
+        cell.access("B", "metal1", 0.0, ring.centre.x0, ring.centre.x1)
+        return cell
+
+    def _strap(self, cell, x, y, up):
+        end = y + 0.13 if up else y - 0.13
+        start = 0.0
+        cell.paint("metal1", Rect(x - STRIP_HALF, min(start, end), x + STRIP_HALF, max(start, end)))
+        cell.via("via1", centred(x, y, 0.26, 0.26))
+
+    def _tie_dummy(self, cell, ring, x, finger, outer_x, gate_y):
+        contact = finger.contact_x
+        cell.paint("metal1", Rect(x - contact - STRIP_HALF, -STRIP_HALF, x + contact + STRIP_HALF, STRIP_HALF))
+        ring_x = ring.centre.x0 if outer_x < x else ring.centre.x1
+        cell.paint("metal1", Rect(min(ring_x, outer_x), -STRIP_HALF, max(ring_x, outer_x), STRIP_HALF))
+        half = finger.head_width / 2
+        head_edge = x - half if outer_x < x else x + half
+        cell.paint("locali", Rect(min(ring_x, head_edge), gate_y - 0.085, max(ring_x, head_edge), gate_y + 0.085))
