@@ -123,7 +123,8 @@ Finger widths lie on a 0.01 um grid so that every finger of the layout is centre
      - 1.0 / 0.15 each
      - 1.0 / 0.15 each
 
-The narrow pair is wider than the plan's 13/0.5 because a 13/0.5 pair alone already gives
+The narrow pair is wider than the 13/0.5 of spry-flash architecture (section Comparator),
+because a 13/0.5 pair alone already gives
 3.03 mV with the kit's A_VT of 5.456 mV um (per device, so sqrt(2) A_VT / sqrt(WL) for the
 pair), which leaves nothing for the latch within the 3 mV target. The small narrow tail
 limits the pair current at the upper taps, which keeps gm/Id at 7.5 /V at tap 31 instead of
@@ -194,8 +195,8 @@ listed to show the trends. Note the following:
   reaches the target. This stays open (plan:comparator_wide_speed) until the comparator
   bench measures the extracted cell and the tail is settled.
 - The integration swing in these equations is the fall of XA and XB until M3 and M4 carry
-  the pair current, which the fitted device models put at 1.1 to 1.8 V, not the plan's
-  0.4 V. The larger swing gives a larger integration gain and a smaller latch share.
+  the pair current, which the fitted device models put at 1.1 to 1.8 V, not the 0.4 V of
+  the noise estimate in spry-flash architecture (section Comparator). The larger swing gives a larger integration gain and a smaller latch share.
 - None of these figures has been compared with a simulation of the extracted cell yet. The
   hand-against-simulation tests for decision time, energy and offset come with the
   comparator bench and the offset Monte Carlo.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan went through a design review before any design work, in two rounds: findings 1 to
-9 on the first plan, and 10 to 14 on the parts that the fixes of findings 1, 4 and 5 changed.
+The architecture (spry-flash architecture) went through a design review before any design
+work, in two rounds: findings 1 to 9 on its first version, and 10 to 14 on the parts that the
+fixes of findings 1, 4 and 5 changed.
 Each finding below came with a failing case. Where the test or run that
 covers a finding comes with a later part, the row says so, and that part stands on
 signoff/pending under the key given.
