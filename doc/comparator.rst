@@ -196,7 +196,8 @@ listed to show the trends. Note the following:
   bench measures the extracted cell and the tail is settled.
 - The integration swing in these equations is the fall of XA and XB until M3 and M4 carry
   the pair current, which the fitted device models put at 1.1 to 1.8 V, not the 0.4 V of
-  the noise estimate in spry-flash architecture (section Comparator). The larger swing gives a larger integration gain and a smaller latch share.
+  the noise estimate in spry-flash architecture (section Comparator). The larger swing
+  gives a larger integration gain and a smaller latch share.
 - None of these figures has been compared with a simulation of the extracted cell yet. The
   hand-against-simulation tests for decision time, energy and offset come with the
   comparator bench and the offset Monte Carlo.
