@@ -8,7 +8,7 @@ CONFIGS = signoff/primitives.toml signoff/flash5.toml
 COMPARATORS = comparator_narrow comparator_wide
 NETLISTS = $(COMPARATORS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all layout primitives comparator netlists schematics signoff corners test clean
+.PHONY: all layout primitives comparator netlists schematics check-layout signoff corners test clean
 
 all: layout netlists
 
@@ -50,6 +50,9 @@ signoff: all
 
 corners: all
 	signoff run signoff/flash5_corners.toml
+
+check-layout: $(VENV)/.installed
+	$(PYTHON) -m spryflash.checks.layout --build $(BUILD)
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

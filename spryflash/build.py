@@ -48,6 +48,8 @@ def build_fingers(cells, out):
     fingers = [finger for cell in cells for finger in cell.fingers()]
     if not fingers:
         return
+    for finger in fingers:
+        (out / "mag" / f"{finger.name}.mag").unlink(missing_ok=True)
     script = out / "mag" / "fingers.tcl"
     script.write_text(fingers_script(fingers))
     run_magic(script, out / "mag")

@@ -1,4 +1,21 @@
-from spryflash.primitives import DevicePair, LogicCell, RingedDevice
+from spryflash.primitives import DevicePair, LadderArray, LogicCell, MimArray, Mirror, PnpCentroid, RingedDevice
+
+MIRRORS = (
+    ("nfet_01v8_lvt", 1.0, 0.5, 2, 1),
+    ("nfet_01v8", 2.0, 1.0, 2, 2),
+    ("pfet_01v8_lvt", 1.0, 0.5, 2, 1),
+    ("pfet_01v8", 4.0, 1.0, 2, 2),
+)
+
+
+def mirrors():
+    tops = [Mirror(flavour, w, l, fingers, cascode, ratio)
+            for cascode in (False, True) for flavour, w, l, fingers, ratio in MIRRORS]
+    parts = {}
+    for top in tops:
+        for part in top.subprimitives():
+            parts.setdefault(part.name, part)
+    return list(parts.values()) + tops
 
 
 def primitives():
@@ -18,6 +35,13 @@ def primitives():
         LogicCell("nand2", 1.0, 1.0),
         LogicCell("nand2", 2.0, 2.0),
         LogicCell("inv", 0.5, 1.0),
+        LadderArray(8),
+        LadderArray(32),
+        MimArray(2, 2),
+        MimArray(4, 4),
+        PnpCentroid(3),
+        PnpCentroid(5),
+        *mirrors(),
     ]
 
 
