@@ -230,6 +230,7 @@ def segment_currents(tmp_path, ladder, section, copies, seed=1):
 def test_segment_resistance_against_kit(tmp_path):
     ladder = LadderArray(8)
     simulated = STEP / segment_currents(tmp_path, ladder, "tt", 1)[0]
+    print(f"hand check: segment {ladder.segment_ohm(kit_resistor()):.2f} Ohm, simulated {simulated:.2f} Ohm")
     assert simulated == pytest.approx(ladder.segment_ohm(kit_resistor()), rel=0.03)
 
 
@@ -240,6 +241,8 @@ def test_segment_mismatch_against_kit(tmp_path):
     ohm = STEP / segment_currents(tmp_path, ladder, "tt_mm", SAMPLES)
     assert len(set(ohm)) == SAMPLES
     assert ohm.mean() == pytest.approx(ladder.segment_ohm(kit_resistor()), rel=0.03)
+    print(f"hand check: segment sigma {ladder.segment_sigma_ohm(kit_resistor()):.3f} Ohm, "
+          f"simulated {ohm.std(ddof=1):.3f} Ohm over {SAMPLES} samples")
     # 40 samples estimate sigma to about 11%
     assert ohm.std(ddof=1) == pytest.approx(ladder.segment_sigma_ohm(kit_resistor()), rel=0.35)
 

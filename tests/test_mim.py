@@ -202,4 +202,5 @@ def test_unit_capacitance_against_area_and_perimeter(tmp_path):
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     match = re.search(r"^c_unit_ff = ([-+0-9.eE]+)$", run.stdout, re.M)
     assert match, run.stdout[-2000:]
+    print(f"hand check: unit {expected:.2f} fF, simulated {float(match.group(1)):.2f} fF")
     assert float(match.group(1)) == pytest.approx(expected, rel=0.03)

@@ -257,6 +257,7 @@ def test_ratio_follows_the_width_ratio(simulated, prefix):
     widths = sum(device.w for device in devices if device.drain == "DB") / sum(
         device.w for device in devices if device.drain == "DA")
     ratio = BENCH_RATIO * (1 + measured[f"{prefix}_ratio_error_ppm"] * 1e-6)
+    print(f"hand check: {prefix} ratio {widths:.4f}, simulated {ratio:.5f}")
     assert ratio == pytest.approx(widths, rel=0.01)
 
 
@@ -273,4 +274,5 @@ def test_output_resistance_against_gm_ro_ro(simulated, prefix):
     r_cascode = 1 / total("xcascode", mirror.cascode_pair, "gds")
     r_mirror = 1 / total("xmirror", mirror.mirror_pair, "gds")
     hand = (gm * r_cascode * r_mirror + r_cascode + r_mirror) / 1e6
+    print(f"hand check: {prefix} output resistance {hand:.2f} MOhm, simulated {measured[f'{prefix}_rout_mohm']:.2f} MOhm")
     assert measured[f"{prefix}_rout_mohm"] == pytest.approx(hand, rel=0.25)

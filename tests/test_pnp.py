@@ -272,5 +272,6 @@ def test_delta_vbe_matches_hand(tmp_path):
     hand = 1000 * BOLTZMANN * (temperature + 273.15) / CHARGE * math.log(8)
     assert hand == pytest.approx(53.78, abs=0.01)
     simulated = figure(run.stdout, "dvbe_mv")
+    print(f"hand check: delta-Vbe {hand:.3f} mV, simulated {simulated:.3f} mV")
     assert simulated == pytest.approx(hand, rel=0.03)
     assert figure(run.stdout, "dummies_mv") == pytest.approx(simulated, abs=0.05)
