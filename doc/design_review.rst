@@ -127,6 +127,62 @@ signoff/pending under the key given.
        printed as unmet with the best figure.
      - Later: flash5.area_um2 once flash5 is laid out (plan:spec:area).
 
+Cases from a second reading
+---------------------------
+
+Four more cases came from reading the architecture and the specification again. Each was
+worked through with the shortest run that shows it, and all four held for the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 15
+     - Every input pair draws its kickback charge from VIN, which has no decoupling. With the
+       tap fed through 2 kOhm and 3 pF, the narrow comparator tripped at +2.4 mV from an
+       ideal VIN, +8.5 mV through 50 Ohm, +65.9 mV through 500 Ohm and +180.7 mV through
+       1550 Ohm, the share of one 50 Ohm source among 31 comparators (tap 16, tt, schematic
+       level).
+     - high
+     - Not fixed yet. The VIN pin needs a specified source impedance, which the static,
+       ramp, sine and startup benches must then drive VIN through, and the comparator needs
+       kickback reduction to meet the rows with it.
+     - ``python -m spryflash.studies.kickback`` (commit e9c51ba); open as plan:vin_source.
+   * - 16
+     - With an end-point fit each transition and the fitted line can be half a ramp step
+       off, so INL plus half a step is no upper bound: a bowed transfer with a true INL of
+       0.5625 LSB at T16 reads 0.498 LSB at 8 samples per LSB.
+     - medium
+     - The ramp post script adds one full step to the measured INL. The case is kept as
+       tests/cases/ramp/inl_bow.json for the post script's test.
+     - Later: the ramp post script (plan:ramp_inl_bound).
+   * - 17
+     - The noise estimate covered integration noise only. The precharge switches leave kT/C
+       on both integration nodes, which the replica bench cannot see because it holds the
+       drains with ideal sources.
+     - medium
+     - The sizing equations carry the precharge term, 2kT/C over the squared integration
+       gain; it is 0.074 mV of the 0.36 mV at tap 31, tt, for the narrow cell, because
+       the integration gain there is 11.7. The trnoise sources of the noise bench must
+       carry it too.
+     - Now: ``spryflash.sizing.comparator.noise_terms``. Later: the noise bench
+       (flash5*:spec:noise).
+   * - 18
+     - Removing an end dummy of a pair, a MiM dummy ring unit or an n-well ring passes DRC,
+       LVS and extraction, and the planned layout check looked only at comparator rings and
+       ladder dummies.
+     - medium
+     - ``make check-layout`` compares the dummies and rings of every pair, ladder, MiM
+       array, PNP centroid and ringed device with the schematic, including the pairs inside
+       mirrors and comparators.
+     - ``tests/test_check_layout.py``; the faults dummy_removed (primitives) and
+       pair_dummy_removed (an input-pair end dummy, quantizer configuration).
+
 Cases of our own
 ----------------
 

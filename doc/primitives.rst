@@ -1,18 +1,20 @@
 Primitive library
 =================
 
-Every device of the quantizer is drawn by one of the classes in ``spryflash.primitives``. A
-class checks its parameters, writes a Magic Tcl script from a jinja2 template, and writes a
-SPICE subcircuit and an xschem symbol from the same parameters, never from the layout. The
-transistors themselves are drawn by the kit's generators (``sky130::sky130_fd_pr__*_draw``),
-one finger per generator call, each in a Magic cell of its own. The symbol carries its
-subcircuit in ``spice_sym_def``, so a schematic built from the symbols netlists completely.
+Every device of the quantizer, and later of the PLL, is drawn by one of the classes in
+``spryflash.primitives``. A class checks its parameters, writes a Magic Tcl script from a
+jinja2 template, and writes a SPICE subcircuit and an xschem symbol from the same
+parameters, never from the layout. The devices themselves are drawn by the kit's generators
+(``sky130::sky130_fd_pr__*_draw``), one device per generator call, each in a Magic cell of its
+own. The symbol carries its subcircuit in ``spice_sym_def``, so a schematic built from the
+symbols netlists completely.
 
 Classes
 -------
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 56 30
 
    * - class
      - draws
@@ -30,74 +32,143 @@ Classes
      - a static CMOS gate (inv, nand2) from single-finger rows, the pfet row over the nfet
        row, with tap rails for VDD and VSS
      - inputs, Y, VDD, VSS
+   * - Mirror
+     - a simple or low-voltage cascoded current mirror from common-centroid pairs placed as
+       subcells, 1:1 or 1:2, with the diode connection and the cascode gate line on metal3
+     - IN OUT S B, and VC (cascode gate bias) for the cascoded form
+   * - LadderArray
+     - res_high_po_5p73 segments in one row, each of three parallel 5.73 x 4 um units (about
+       100 Ohm), a dummy segment shorted to the substrate at each end, every tap on its own
+       metal2 line, inside a p-tap ring
+     - T0 to TN, B
+   * - MimArray
+     - cap_mim_m3_1 units in a grid with a ring of dummy units on BOT, the top plates joined
+       on metal4
+     - TOP BOT (top plate first)
+   * - PnpCentroid
+     - pnp_05v5_W3p40L3p40 at 1:8, the single unit in the middle of a 3 x 3 array, and a
+       5 x 5 version with a ring of 16 dummies tied to B
+     - E1 E8 B C (C is the substrate)
 
-Each port leaves the cell as a metal2 line that runs across the whole cell (the body of a
-pair and the rails of a gate on metal1), so a router can reach it from either side.
+Each port of a pair, gate or mirror leaves the cell as a conductor that runs across the whole
+cell, so a router can reach it from either side. The PNP's collector is the substrate, so a
+parent must tie C to VSS.
 
 Parameters are refused with a ParameterError before any file is written: an unknown flavour,
 a length under the flavour's minimum (0.15 um, and 0.35 um for pfet_01v8_lvt), a finger
 width under 0.42 um, sizes off the 0.01 um grid, a common-centroid pair with an odd finger
-count, an unknown style or logic function, and a ring box under 1 x 1 um.
+count, an unknown style or logic function, a ring box under 1 x 1 um, a mirror ratio that
+gives no whole even output finger count, fewer than two ladder segments or a unit under
+0.51 um (a shorter unit fails P+poly.1a), a MiM unit outside 2 to 30 um, and a PNP grid other
+than 3 or 5.
 
 Signed-off cells
 ----------------
 
-signoff/primitives.toml holds each class at two sizes. netgen refuses a schematic with no
-device, so a guard ring is signed off around one kit transistor (nfet_01v8 in a p-tap ring,
-pfet_01v8 in an n-well ring), which is how it is used.
+signoff/primitives.toml holds each class at two sizes at least. netgen refuses a schematic
+with no device, so a guard ring is signed off around one kit transistor (nfet_01v8 in a p-tap
+ring, pfet_01v8 in an n-well ring), which is how it is used. DRC, LVS (pins and device sizes)
+and extraction pass for all 37 cells in ``signoff run signoff/primitives.toml`` at commit
+76d0b3f, which ended in SIGNOFF PASS.
 
-.. list-table:: Cells of signoff/primitives.toml (``signoff run signoff/primitives.toml``, commit 5cd097d: DRC, LVS and extraction pass for all)
+.. list-table:: Primitives, sizes and figures (areas and figures from that run; hand checks from ``pytest -s -k "against or matches_hand or follows" tests/test_ladder.py tests/test_mim.py tests/test_pnp.py tests/test_mirror.py`` at the same commit)
    :header-rows: 1
+   :widths: 14 30 14 26 16
 
-   * - cell
-     - what
+   * - class
+     - cells
      - area (um2)
-   * - sf_pair_nfet_01v8_ccss_w1_l0p15_f2
-     - nfet_01v8 pair, common centroid, 2 x 1/0.15 each
-     - 34.0
-   * - sf_pair_nfet_01v8_ccss_w2_l0p5_f4
-     - nfet_01v8 pair, common centroid, 4 x 2/0.5 each
-     - 85.5
-   * - sf_pair_nfet_01v8_lvt_ids_w0p42_l0p15_f1
-     - nfet_01v8_lvt pair, interdigitated, common source, 1 x 0.42/0.15 each
-     - 18.8
-   * - sf_pair_nfet_01v8_lvt_ids_w3_l1_f3
-     - nfet_01v8_lvt pair, interdigitated, common source, 3 x 3/1 each
-     - 101.0
-   * - sf_pair_pfet_01v8_idss_w0p5_l0p15_f2
-     - pfet_01v8 pair, interdigitated, 2 x 0.5/0.15 each
-     - 31.8
-   * - sf_pair_pfet_01v8_ids_w2p5_l0p3_f4
-     - pfet_01v8 pair, interdigitated, common source, 4 x 2.5/0.3 each
-     - 75.7
-   * - sf_pair_pfet_01v8_lvt_ccs_w1_l0p35_f2
-     - pfet_01v8_lvt pair, common centroid, common source, 2 x 1/0.35 each
-     - 37.2
-   * - sf_pair_pfet_01v8_lvt_ccss_w4_l0p5_f4
-     - pfet_01v8_lvt pair, common centroid, 4 x 4/0.5 each
-     - 116.9
-   * - sf_ring_ptap_3x3, sf_ring_ptap_6x4
-     - p-tap ring around a 3 x 3 and a 6 x 4 um box
-     - 12.9, 30.2
-   * - sf_ring_nwell_3x3, sf_ring_nwell_6x4
-     - n-well ring around a 3 x 3 and a 6 x 4 um box
-     - 13.7, 31.5
-   * - sf_nand2_n1_p1_l0p15, sf_nand2_n2_p2_l0p15
-     - nand2 with 1 um and 2 um devices
-     - 15.8, 20.6
-   * - sf_inv_n0p5_p1_l0p15
-     - inverter, 0.5 um nfet and 1 um pfet
-     - 7.1
+     - figure at tt / ss_cold / ff_hot
+     - hand check at tt
+   * - DevicePair
+     - nfet_01v8 cc 2 x 1/0.15 and 4 x 2/0.5; nfet_01v8_lvt id 1 x 0.42/0.15 and 3 x 3/1;
+       pfet_01v8 id 2 x 0.5/0.15 and 4 x 2.5/0.3; pfet_01v8_lvt cc 2 x 1/0.35 and 4 x 4/0.5
+       (fingers per device)
+     - 18.8 to 116.9
+     - none of its own; the mirrors and the comparator measure pairs
+     -
+   * - GuardRing
+     - p-tap and n-well rings around 3 x 3 and 6 x 4 um
+     - 12.9 to 31.5
+     - none
+     -
+   * - LogicCell
+     - nand2 with 1 um and 2 um devices, inverter 0.5/1 um
+     - 7.1 to 20.6
+     - nand2 delay into 8 fF: 68.1 / 79.4 / 60.9 ps (row nand2_delay, at most 150 ps)
+     - not compared
+   * - Mirror
+     - simple and cascoded, nfet_01v8_lvt 1:1 (2 x 1/0.5), nfet_01v8 1:2 (2 x 2/1),
+       pfet_01v8_lvt 1:1 (2 x 1/0.5), pfet_01v8 1:2 (2 x 4/1)
+     - 39.8 to 265.5
+     - cascoded 1:2 ratio error: nfet 358 / 203 / 718 ppm, pfet -134 / -131 / -111 ppm
+       (within 2000 ppm); output resistance: nfet 28.7 / 33.5 / 21.9 MOhm, pfet
+       82.5 / 110.6 / 51.2 MOhm (at least 10 MOhm)
+     - ratio 2 against 2.00076 (nfet) and 1.99974 (pfet); gm ro ro 28.99 against 27.77 MOhm
+       (nfet) and 83.71 against 87.70 MOhm (pfet)
+   * - LadderArray
+     - 8 and 32 segments
+     - 1941.6, 6573.7
+     - segment 99.78 / 110.51 / 89.86 Ohm (80 to 125 Ohm); sigma of 40 samples at tt
+       0.358 Ohm (at most 1.0 Ohm)
+     - 100.41 against 99.78 Ohm; 0.365 against 0.381 Ohm over 40 samples
+   * - MimArray
+     - 2 x 2 and 4 x 4 units of 10 x 10 um
+     - 2388.4, 5400.9
+     - extracted capacitance a unit: 226.1 / 254.2 / 200.1 fF (190 to 265 fF)
+     - area and perimeter 207.6 against 206.0 fF of model; extraction adds about 20 fF a
+       unit of wiring
+   * - PnpCentroid
+     - 3 x 3 and 5 x 5
+     - 383.4, 1053.7
+     - delta-Vbe error against kT/q ln 8 at 5 uA: 1.50 / 1.38 / 1.76 % (at most 3 %)
+     - 53.785 against 54.594 mV
 
-The own row nand2_delay holds the mean of the rise and fall delay of the 1 um nand2 into 8 fF
-(about four of its own inputs) within 150 ps, the SR latch's share of a decision. It was 68.1,
-79.4 and 60.9 ps at tt, ss_cold and ff_hot in the run above.
+The hand checks run the schematic netlists in ngspice inside the tests and compare with the
+formula at one point. Each tolerance (3% for resistance, capacitance and delta-Vbe, 1% for the
+mirror ratio, 25% for output resistance and 35% for a 40-sample sigma) is tight enough to
+catch a factor of two.
 
-Tests
+Notes
 -----
 
-``tests/test_primitives.py`` covers each refused parameter with a case just past its limit
-and shows that no file is written. ``tests/test_layout.py`` builds pairs with Magic and
-checks that the kit generator puts each finger's gate and contacts where the class expects
-them, since the wiring is computed in Python from that expectation, and that every port is
-labelled on metal.
+- A tap capacitor of about 3 pF would be ``MimArray(2, 2, 19.5, 19.5)``, 3.09 pF of model at
+  tt and 7558 um2 with its dummy ring. For 31 taps that is about 0.23 mm2, so the quantizer
+  will need dummy rings shared between taps.
+- signoff's LVS compares a resistor by its two terminals only and does not see its body pin.
+  The ladder's test checks instead that every body in the schematic is on B (listed as
+  plan:lvs_resistor_body).
+- A netlist that uses two mirrors sharing a pair cell repeats that pair's subcircuit, which
+  the charge pump's netlist must avoid (plan:mirror_netlists).
+
+Layout check
+------------
+
+``make check-layout`` reads the GDS that Magic writes with KLayout and compares what it finds
+with each cell's schematic, for every cell of the sign-off configurations and every primitive
+placed in them. LVS drops shorted dummies and extraction cannot see a guard ring, so this is
+the only check of both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - the check fails when
+   * - DevicePair (also inside mirrors and comparators)
+     - the number of gates differs from the schematic's devices, a finger is missing from the
+       even pitch, one end has a finger pitch more room to the ring than the other (a missing
+       end dummy), or no closed tap ring of the right implant encloses the fingers
+   * - LadderArray
+     - the number of resistor bodies differs from the schematic's, a body is missing from the
+       row, one end has more room to the ring than the other, or no closed p-tap ring encloses
+       the bodies
+   * - MimArray, PnpCentroid
+     - the number of units differs from the schematic's, or a grid position is empty
+   * - guard rings
+     - no closed ring of the right implant encloses the transistor
+
+A missing or unreadable GDS, a missing schematic, and a GDS without diffusion or poly make
+the check fail. The [[fault]] dummy_removed of signoff/primitives.toml leaves the left end
+dummy out of the ladder's layout, and pair_dummy_removed of the quantizer's configuration
+leaves the right end dummy out of every nfet_01v8_lvt pair, the comparator's input pair among
+them. Both must make the check fail.
