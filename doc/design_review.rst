@@ -168,8 +168,9 @@ worked through with the shortest run that shows it, and all four held for the ar
      - medium
      - The sizing equations carry the precharge term, 2kT/C over the squared integration
        gain; it is 0.074 mV of the 0.36 mV at tap 31, tt, for the narrow cell, because
-       the integration gain there is 11.7. The trnoise sources of the noise bench must
-       carry it too.
+       the integration gain there is 11.7 (``noise_terms`` and ``report`` of
+       ``spryflash.sizing.comparator`` at commit 711ae39). The trnoise sources of the noise
+       bench must carry it too.
      - Now: ``spryflash.sizing.comparator.noise_terms``. Later: the noise bench
        (flash5*:spec:noise).
    * - 18
