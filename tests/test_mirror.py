@@ -104,7 +104,8 @@ def test_pairs_share_a_centroid_and_balance_drain_sides(fingers, ratio):
     mirror = Mirror("nfet_01v8", 1.0, 0.5, fingers, cascode=True, ratio=ratio)
     for pair in mirror.subprimitives():
         sequence = pair.sequence
-        assert sequence == sequence[::-1]
+        centres = [sum(i for i, value in enumerate(sequence) if value == role) / sequence.count(role) for role in "AB"]
+        assert centres[0] == pytest.approx(centres[1])
         assert sequence.count("A") == fingers and sequence.count("B") == mirror.fingers_out
         for role in "AB":
             places = [index for index, value in enumerate(sequence) if value == role]

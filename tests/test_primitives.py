@@ -86,7 +86,8 @@ def test_pair_subcircuit():
 
 
 def test_patterns():
-    assert DevicePair("nfet_01v8", 1.0, 0.15, 4, "cc").sequence == "DABBAABBAD"
+    assert DevicePair("nfet_01v8", 1.0, 0.15, 4, "cc").sequence == "DABBABAABD"
+    assert DevicePair("nfet_01v8", 1.0, 0.15, 2, "cc").sequence == "DABBAD"
     assert DevicePair("nfet_01v8", 1.0, 0.15, 3, "id").sequence == "DABABABD"
 
 

@@ -149,7 +149,7 @@ def test_devices_have_even_fingers():
             part = getattr(sizes, field.name)
             assert isinstance(part, Device)
             assert part.fingers >= 2 and part.fingers % 2 == 0
-            assert 0.42 <= part.w <= 3.5
+            assert 0.42 <= part.w <= comparator.MAX_FINGER_WIDTH
     assert design("narrow").input_pair.l == 0.5
 
 

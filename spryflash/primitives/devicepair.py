@@ -1,3 +1,6 @@
+import functools
+import itertools
+
 from .base import Device, Primitive
 from .geometry import Layout, Rect, centred, on_grid, snap
 from .guardring import GuardRing
@@ -5,10 +8,36 @@ from .mos import DIFF_SPACE, DIFF_TAP_SPACE, Finger, ParameterError, check_devic
 
 STYLES = ("cc", "id")
 BUS_FIRST = 0.30       # diffusion edge to the first bus centre
-BUS_PITCH = 0.50
+BUS_PITCH = 0.60     # 0.24 um between lines, to keep drain-to-source coupling down
 BUS_HALF = 0.18        # m2 around a via1
 STRIP_HALF = 0.115     # the generator's m1 over a diffusion contact
-RING_CLEARANCE = 0.36  # gate bus centre to the ring's inner tap edge
+RING_CLEARANCE = 0.42  # gate bus centre to the ring's inner tap edge, clear of the m2 shield
+
+
+def swap(pattern):
+    return pattern.translate(str.maketrans("AB", "BA"))
+
+
+@functools.lru_cache(maxsize=None)
+def centroid_row(count):
+    """A row of count A and count B fingers with a common centroid.
+
+    Where one exists, the row is also point-symmetric: turned end for end with A and B
+    exchanged it is the same row, so that with A wired above and B below, the two devices
+    see the same wiring. Of those, the row with the shortest runs of one device is taken.
+    Two fingers each have no such row, and get ABBA.
+    """
+    rows = []
+    for roles in itertools.product("AB", repeat=count):
+        first = "".join(roles)
+        row = first + swap(first)[::-1]
+        if sum(i for i, role in enumerate(row) if role == "A") == sum(i for i, role in enumerate(row) if role == "B"):
+            rows.append((longest_run(row), row))
+    return min(rows)[1] if rows else "ABBA" * (count // 2)
+
+
+def longest_run(row):
+    return max(len(list(group)) for _, group in itertools.groupby(row))
 
 
 def head_offset(buses):
@@ -23,8 +52,9 @@ def head_offset(buses):
 class DevicePair(Primitive):
     """Two matched transistors A and B in one row, with a dummy finger at each end and a guard ring.
 
-    Drains leave on m2 buses above the row, sources below it, and each gate on an m2
-    line beyond its buses; every line runs the full width of the cell.
+    Device A's drain and source leave on m2 buses above the row and device B's below it, each
+    gate on an m2 line beyond its buses, so that the two sides see mirrored wiring. Every line
+    runs the full width of the cell; a common source has a line on each side.
     """
 
     def __init__(self, flavour, w, l, fingers, style="cc", common_source=False, name=None):
@@ -41,8 +71,8 @@ class DevicePair(Primitive):
         self.polarity = polarity(flavour)
         self.ring_kind = "ptap" if self.polarity == "n" else "nwell"
 
-        self.top_buses = ("DA", "DB")
-        self.bottom_buses = ("S",) if common_source else ("SA", "SB")
+        self.top_buses = ("DA", "S" if common_source else "SA")
+        self.bottom_buses = ("DB", "S" if common_source else "SB")
         self.finger_a = Finger(flavour, w, l, "top", head_offset(len(self.top_buses)))
         self.finger_b = Finger(flavour, w, l, "bottom", head_offset(len(self.bottom_buses)))
 
@@ -61,7 +91,7 @@ class DevicePair(Primitive):
     @property
     def sequence(self):
         count = self.fingers_per_device
-        core = "ABBA" * (count // 2) if self.style == "cc" else "AB" * count
+        core = centroid_row(count) if self.style == "cc" else "AB" * count
         return "D" + core + "D"
 
     @property
@@ -108,46 +138,66 @@ class DevicePair(Primitive):
     def layout(self):
         cell = Layout(self.name)
         top_y, bottom_y, gate_a, gate_b, ring = self.geometry()
-        ring.draw(cell)
+        ring.draw(cell, shield=True)
         left = snap(ring.centre.x0 - 0.115)
         right = snap(ring.centre.x1 + 0.115)
 
         # FINGERS
+        # The left dummy has its gate contact on top and the right one below, so that each
+        # gate line passes one dummy head.
         gate_x = {"A": [], "B": []}
+        last = len(self.sequence) - 1
         for index, role in enumerate(self.sequence):
-            finger = self.finger_b if role == "B" else self.finger_a
+            finger = self.finger_b if role == "B" or (role == "D" and index == last) else self.finger_a
             x = self.strip_x(index)
             cell.place(finger.name, x, -finger.diff_y, finger.bbox())
-            drain_left = index % 2 == 0
+            # Where the end fingers belong to different devices, each end dummy faces one drain
+            # and the sources face each other at most places where A meets B; where both ends
+            # are A, the end dummies face sources instead.
+            drain_left = index % 2 == (1 if self.sequence[1] != self.sequence[-2] else 0)
             contact = finger.contact_x
             drain_x = x - contact if drain_left else x + contact
             source_x = x + contact if drain_left else x - contact
             if role == "D":
                 self._tie_dummy(cell, ring, x, finger, outer_x=x - contact if index == 0 else x + contact,
-                                gate_y=gate_a)
+                                gate_y=gate_a if index == 0 else gate_b)
                 continue
             gate_x[role].append(x)
-            self._strap(cell, drain_x, top_y["D" + role], up=True)
-            self._strap(cell, source_x, bottom_y[self.source_net(role)], up=False)
+            zone, up = (top_y, True) if role == "A" else (bottom_y, False)
+            self._strap(cell, drain_x, zone["D" + role], up=up)
+            self._strap(cell, source_x, zone[self.source_net(role)], up=up)
 
         # BUSES
-        for net, y in {**top_y, **bottom_y}.items():
-            cell.paint("metal2", Rect(left, y - BUS_HALF, right, y + BUS_HALF))
-            cell.pin(net, "metal2", Rect(left, y - BUS_HALF, left + 0.36, y + BUS_HALF))
-            cell.access(net, "metal2", y, left, right)
+        for zone in (top_y, bottom_y):
+            for net, y in zone.items():
+                self._line(cell, left, right, y)
+                cell.pin(net, "metal2", Rect(left, y - BUS_HALF, left + 0.36, y + BUS_HALF))
+                cell.access(net, "metal2", y, left, right)
+
+        # COMMON SOURCE
+        # Both source lines are joined on m3 at each end, so that a parent needs only one.
+        if self.common_source:
+            for x in (snap(left + 0.2), snap(right - 0.2)):
+                for y in (top_y["S"], bottom_y["S"]):
+                    cell.paint("via2", centred(x, y, 0.28, 0.28))
+                cell.paint("metal3", Rect(x - 0.22, bottom_y["S"] - 0.25, x + 0.22, top_y["S"] + 0.25))
 
         # GATES
         for role, y, finger in (("A", gate_a, self.finger_a), ("B", gate_b, self.finger_b)):
             xs = gate_x[role]
             half = finger.head_width / 2
             cell.paint("locali", Rect(min(xs) - half, y - 0.085, max(xs) + half, y + 0.085))
-            cell.via("mcon", centred(xs[0], y, 0.17, 0.17))
-            cell.via("via1", centred(xs[0], y, 0.26, 0.26))
-            cell.paint("metal2", Rect(left, y - BUS_HALF, right, y + BUS_HALF))
+            exit_x = min(xs) if role == "A" else max(xs)
+            cell.via("mcon", centred(exit_x, y, 0.17, 0.17))
+            cell.via("via1", centred(exit_x, y, 0.26, 0.26))
+            self._line(cell, left, right, y)
             cell.pin("G" + role, "metal2", Rect(left, y - BUS_HALF, left + 0.36, y + BUS_HALF))
             cell.access("G" + role, "metal2", y, left, right)
         cell.access("B", "metal1", 0.0, ring.centre.x0, ring.centre.x1)
         return cell
+
+    def _line(self, cell, left, right, y):
+        cell.paint("metal2", Rect(left, y - BUS_HALF, right, y + BUS_HALF))
 
     def _strap(self, cell, x, y, up):
         end = y + 0.13 if up else y - 0.13

@@ -60,6 +60,9 @@ class Rect:
     def moved(self, dx, dy):
         return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
+    def mirrored(self):
+        return Rect(-self.x1, self.y0, -self.x0, self.y1)
+
     def union(self, other):
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
                     max(self.x1, other.x1), max(self.y1, other.y1))
@@ -90,6 +93,10 @@ class Access:
 
     def moved(self, dx, dy):
         return Access(self.name, self.layer, self.y + dy, self.x0 + dx, self.x1 + dx)
+
+    def mirrored(self):
+        """Flipped about x = 0, as Magic's orientation h places a cell."""
+        return Access(self.name, self.layer, self.y, -self.x1, -self.x0)
 
 
 @dataclass
@@ -122,9 +129,12 @@ class Layout:
         self._extend(rect.grow(0.06))
 
     def place(self, cell, x, y, bbox, orientation="0"):
+        """Place a cell's origin at (x, y); orientation h flips it about its own x = 0 first."""
+        if orientation not in ("0", "h"):
+            raise ValueError(f"orientation {orientation} is not placed here")
         self.operations.append(("place", cell, ((x, y), orientation)))
         self.subcells.append(cell)
-        self._extend(bbox.moved(x, y))
+        self._extend((bbox.mirrored() if orientation == "h" else bbox).moved(x, y))
 
     def tcl(self, text):
         self.operations.append(("tcl", text, None))

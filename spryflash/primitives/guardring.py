@@ -42,7 +42,7 @@ class GuardRing(Primitive):
             edge = self.centre.grow(TAP / 2 + NWELL_SURROUND)
         return edge
 
-    def draw(self, layout, net="B", label=True):
+    def draw(self, layout, net="B", label=True, shield=False):
         kind = KINDS[self.kind]
         centre = self.centre
         layout.tcl(
@@ -69,6 +69,15 @@ class GuardRing(Primitive):
             layout.paint("metal1", Rect(x - half, centre.y0 - half, x + half, centre.y1 + half))
         if label:
             layout.pin(net, "metal1", Rect(centre.x0 - half, centre.cy - 0.2, centre.x0 + half, centre.cy + 0.2))
+
+        # SHIELDS
+        # m2 over the top and bottom sides keeps the lines of a cell stacked above or below
+        # from coupling into this cell's lines.
+        if shield:
+            for y in (centre.y0, centre.y1):
+                layout.paint("metal2", Rect(centre.x0 + keep, y - 0.18, centre.x1 - keep, y + 0.18))
+                for x in (centre.x0 + keep + 0.2, centre.x1 - keep - 0.2):
+                    layout.via("via1", centred(x, y, 0.26, 0.26))
 
     def layout(self):
         cell = Layout(self.name)

@@ -185,7 +185,7 @@ class Mirror(Primitive):
         # PORTS
         for net, (label, port) in self.port_lines().items():
             sub, origin = placed[label]
-            line, = [access.moved(0.0, origin) for access in sub.accesses if access.name == port]
+            line = next(access.moved(0.0, origin) for access in sub.accesses if access.name == port)
             pad = Rect(line.x0, line.y - BUS_HALF, line.x0 + 0.36, line.y + BUS_HALF)
             cell.paint("metal2", pad)
             cell.pin(net, "metal2", pad)

@@ -39,7 +39,7 @@ DECISION_SHORTFALL = 0.1        # accepted excess over the best reachable decisi
 PAIR_LENGTH = 0.5               # um
 LATCH_LENGTH = 0.15             # um
 SWITCH_LENGTH = 0.15            # um
-MAX_FINGER_WIDTH = 3.5          # um
+MAX_FINGER_WIDTH = 5.5          # um, a short row keeps the drain buses short
 WIDTH_GRID = 0.5                # um, total width of a device
 MANUFACTURING_GRID = 0.01       # um, finger widths; the layout centres every finger on the 5 nm grid
 MAX_PAIR_WIDTH = 64.0           # um
@@ -113,9 +113,10 @@ def tap_voltage(tap):
 
 
 def device(flavour, width, l):
-    """Device of at least the given total width (um) on the grid, in an even number of fingers.
+    """Device of at least the given total width (um), in the fewest even fingers that fit.
 
-    The length (um) is raised to the flavour's minimum where it is shorter.
+    The finger width is rounded up to the grid, and the length (um) is raised to the
+    flavour's minimum where it is shorter.
     """
     check_flavour(flavour)
     check_positive(width=width, l=l)
@@ -123,13 +124,12 @@ def device(flavour, width, l):
     width = max(math.ceil(width / WIDTH_GRID - 1e-9) * WIDTH_GRID, 2 * WMIN)
     fingers = 2
     while True:
-        finger = width / fingers
+        finger = math.ceil(width / fingers / MANUFACTURING_GRID - 1e-9) * MANUFACTURING_GRID
         if finger < WMIN - 1e-9:
             width += WIDTH_GRID
             fingers = 2
             continue
-        steps = finger / MANUFACTURING_GRID
-        if finger <= MAX_FINGER_WIDTH + 1e-9 and abs(steps - round(steps)) < 1e-6:
+        if finger <= MAX_FINGER_WIDTH + 1e-9:
             return Device(flavour, round(finger, 4), l, fingers)
         fingers += 2
 
