@@ -70,20 +70,25 @@ def main(argv=None):
     parser.add_argument("--variant", default="narrow")
     parser.add_argument("--tap", type=int, default=16)
     parser.add_argument("--input-resistance", type=float, nargs="+", default=[0.0, 50.0, 500.0, 1550.0])
+    parser.add_argument("--tap-resistance", type=float, nargs="+", default=[2000.0])
+    parser.add_argument("--tap-capacitance", type=float, default=3e-12, help="F; 0 for an ideal tap")
+    parser.add_argument("--netlist", help="file holding the comparator's subcircuit; default: its schematic")
     parser.add_argument("--span", type=float, default=SEARCH_SPAN, help="V each side of the tap")
     arguments = parser.parse_args(argv)
     top = Comparator(arguments.variant)
     tap = 0.55 + 0.025 * arguments.tap
-    print(f"{top.name}, tt, schematic level, tap {arguments.tap} ({tap:.3f} V) through 2 kOhm and 3 pF, "
-          f"last of {CYCLES} decisions")
-    print(f"{'input source (Ohm)':>18} {'trip point (mV)':>16}")
+    source = arguments.netlist or "schematic"
+    print(f"{top.name} ({source}), tt, tap {arguments.tap} ({tap:.3f} V), last of {CYCLES} decisions")
+    print(f"{'tap source (Ohm)':>16} {'input source (Ohm)':>18} {'trip point (mV)':>16}")
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        (folder / "cells.spice").write_text(netlist(top, False))
-        for resistance in arguments.input_resistance:
-            trip = trip_point(folder, top, tap, arguments.span, input_resistance=resistance,
-                              tap_resistance=2000.0, tap_capacitance=3e-12)
-            print(f"{resistance:>18.0f} {trip * 1e3:>16.1f}")
+        cells = Path(arguments.netlist).read_text() if arguments.netlist else netlist(top, False)
+        (folder / "cells.spice").write_text(cells)
+        for tap_resistance in arguments.tap_resistance:
+            for resistance in arguments.input_resistance:
+                trip = trip_point(folder, top, tap, arguments.span, input_resistance=resistance,
+                                  tap_resistance=tap_resistance, tap_capacitance=arguments.tap_capacitance)
+                print(f"{tap_resistance:>16.0f} {resistance:>18.0f} {trip * 1e3:>16.2f}")
     return 0
 
 
