@@ -8,7 +8,7 @@ CONFIGS = signoff/primitives.toml signoff/flash5.toml
 COMPARATORS = comparator_narrow comparator_wide
 NETLISTS = $(COMPARATORS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all layout primitives comparator netlists schematics check-layout signoff corners test clean
+.PHONY: all layout primitives comparator netlists schematics check-layout signoff corners mc test clean
 
 all: layout netlists
 
@@ -50,6 +50,11 @@ signoff: all
 
 corners: all
 	signoff run signoff/flash5_corners.toml
+
+# MONTE CARLO
+mc: all
+	signoff extract signoff/flash5.toml $(COMPARATORS)
+	$(PYTHON) -m spryflash.measure.montecarlo
 
 check-layout: $(VENV)/.installed
 	$(PYTHON) -m spryflash.checks.layout --build $(BUILD)

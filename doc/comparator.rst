@@ -88,8 +88,9 @@ The sizes come from ``spryflash.sizing.comparator.design``. The pair width of th
 is the smallest that keeps the offset sigma within 3 mV at its worst tap (tap 31) with the
 latch's share referred through the integration gain. The wide cell takes the width that
 brings the decision time at tap 1, ss, -40 C within 10% of the best the equations can reach.
-Finger widths lie on a 0.01 um grid so that every finger of the layout is centred on the
-5 nm grid.
+Each device takes the fewest even fingers of at most 5.5 um, so that the rows and their drain
+buses stay short, and finger widths lie on a 0.01 um grid so that every finger is centred on
+the 5 nm grid.
 
 .. list-table:: Devices (W is fingers times finger width, in um)
    :header-rows: 1
@@ -100,12 +101,12 @@ Finger widths lie on a 0.01 um grid so that every finger of the layout is centre
      - wide
    * - M1, M2 input pair
      - nfet_01v8_lvt
-     - 10 x 2.15 / 0.5
-     - 8 x 3.25 / 0.5
+     - 4 x 5.5 / 0.5
+     - 6 x 4.34 / 0.5
    * - M0 tail
      - nfet_01v8
      - 2 x 0.75 / 0.15
-     - 10 x 1.15 / 0.15
+     - 4 x 2.88 / 0.15
    * - M3, M4 latch
      - nfet_01v8
      - 2 x 0.5 / 0.15
@@ -124,16 +125,17 @@ Finger widths lie on a 0.01 um grid so that every finger of the layout is centre
      - 1.0 / 0.15 each
 
 The narrow pair is wider than the 13/0.5 of spry-flash architecture (section Comparator),
-because a 13/0.5 pair alone already gives
-3.03 mV with the kit's A_VT of 5.456 mV um (per device, so sqrt(2) A_VT / sqrt(WL) for the
-pair), which leaves nothing for the latch within the 3 mV target. The small narrow tail
-limits the pair current at the upper taps, which keeps gm/Id at 7.5 /V at tap 31 instead of
-about 2 /V and so holds both the latch's offset share and the integration noise down there.
+because a 13/0.5 pair alone already gives 3.03 mV with the kit's A_VT of 5.456 mV um (per
+device, so sqrt(2) A_VT / sqrt(WL) for the pair), which leaves nothing for the latch within
+the 3 mV target. The small narrow tail limits the pair current at the upper taps, which keeps
+gm/Id at 7.6 /V at tap 31 instead of about 2 /V and so holds both the latch's offset share and
+the integration noise down there. A tail limited by a mirror was compared with it and not
+taken (Comparator tail).
 
 Hand figures
 ------------
 
-.. list-table:: Figures of the sizing equations (``python -m spryflash.sizing.table``, commit 5cd097d)
+.. list-table:: Figures of the sizing equations (``python -m spryflash.sizing.table``, commit 1c31288)
    :header-rows: 1
 
    * - pair
@@ -146,74 +148,84 @@ Hand figures
    * - narrow
      - tt
      - 1 / 16 / 31
-     - 2.57 / 2.82 / 2.98
-     - 0.25 / 0.33 / 0.36
-     - 1.33 / 0.31 / 0.21
-     - 164 / 228 / 265
+     - 2.55 / 2.79 / 2.94
+     - 0.25 / 0.32 / 0.35
+     - 1.33 / 0.32 / 0.21
+     - 166 / 235 / 276
    * - narrow
      - ss
      - 1 / 16 / 31
-     - 2.47 / 2.70 / 2.85
-     - 0.18 / 0.26 / 0.30
-     - 3.27 / 0.35 / 0.21
-     - 160 / 223 / 261
+     - 2.44 / 2.67 / 2.82
+     - 0.18 / 0.26 / 0.29
+     - 3.26 / 0.35 / 0.21
+     - 162 / 230 / 272
    * - narrow
      - ff
      - 1 / 16 / 31
-     - 2.75 / 3.02 / 3.18
-     - 0.35 / 0.42 / 0.46
-     - 0.72 / 0.28 / 0.21
-     - 176 / 236 / 273
+     - 2.73 / 2.99 / 3.15
+     - 0.35 / 0.42 / 0.45
+     - 0.73 / 0.28 / 0.21
+     - 178 / 244 / 285
    * - wide
      - tt
      - 1 / 16 / 31
      - 2.50 / 3.27 / 4.49
      - 0.24 / 0.37 / 0.48
      - 0.89 / 0.13 / 0.08
-     - 220 / 338 / 429
+     - 220 / 340 / 433
    * - wide
      - ss
      - 1 / 16 / 31
      - 2.32 / 3.01 / 4.13
      - 0.17 / 0.29 / 0.40
      - 2.42 / 0.14 / 0.08
-     - 203 / 325 / 415
+     - 203 / 326 / 419
    * - wide
      - ff
      - 1 / 16 / 31
      - 2.80 / 3.66 / 5.01
      - 0.34 / 0.47 / 0.61
      - 0.48 / 0.13 / 0.09
-     - 243 / 359 / 452
+     - 243 / 361 / 455
 
 Each variant is only used at its own taps (wide 1 to 3, narrow 4 to 31); the other taps are
-listed to show the trends. Note the following:
-
-- The decision time of the wide cell at tap 1, ss, -40 C is 2.42 ns, over the 1.5 ns target
-  and over the 2 ns evaluation phase. In the equations the pair's drain capacitance grows
-  as fast as its current, so the decision time levels off at about 2.4 ns and no pair width
-  reaches the target. This stays open (plan:comparator_wide_speed) until the comparator
-  bench measures the extracted cell and the tail is settled.
-- The integration swing in these equations is the fall of XA and XB until M3 and M4 carry
-  the pair current, which the fitted device models put at 1.1 to 1.8 V, not the 0.4 V of
-  the noise estimate in spry-flash architecture (section Comparator). The larger swing
-  gives a larger integration gain and a smaller latch share.
-- None of these figures has been compared with a simulation of the extracted cell yet. The
-  hand-against-simulation tests for decision time, energy and offset come with the
-  comparator bench and the offset Monte Carlo.
+listed to show the trends. The integration swing in these equations is the fall of XA and XB
+until M3 and M4 carry the pair current, which the fitted device models put at 1.1 to 1.8 V,
+not the 0.4 V of the noise estimate in spry-flash architecture (section Comparator). The
+larger swing gives a larger integration gain and a smaller latch share. The equations put the
+wide cell at 2.42 ns at tap 1, ss, -40 C, over the 1.5 ns target; the pair's drain
+capacitance grows as fast as its current, so they level off at about 2.4 ns for any width.
 
 Layout
 ------
 
 The cell is built by ``spryflash.layout.comparator`` only from DevicePair, LogicCell and
-GuardRing. The pairs and gates are stacked in one column from the tail at the bottom to the
-SR latch at the top. Every port of every primitive is a metal2 line across its cell, and a
-channel router joins each line to a vertical metal3 track for its net, A-side nets on the
-left and B-side nets on the right, so that XA and XB, and OA and OB, see mirrored wiring.
-N-wells of neighbouring pfet pairs are merged across the gap. A p-tap ring on VSS encloses the
-whole cell, and every port is labelled on its metal3 track.
+GuardRing. The pairs stand in one column, from the tail at the bottom through the input pair,
+the latch nfets and the three pfet pairs, and the inverters and NAND gates stand above them in
+two columns, the A side on the left and the B side mirrored on the right. The layout is mirror
+symmetric about the centre line, so that XA and XB, and OA and OB, see the same wiring:
 
-.. list-table:: Sign-off of the comparator layouts (``signoff run signoff/flash5.toml``, commit 5cd097d)
+- Each pair row is point-symmetric. Device A's drain and source leave on metal2 lines above
+  the row and device B's below it, the fingers follow a common-centroid order that reads the
+  same turned end for end with A and B exchanged (ABBABAAB for four fingers; the two-finger
+  latch pairs are ABAB), and the end dummies have their gate contacts on opposite sides.
+- An m2 shield over the top and bottom of every ring keeps the lines of one row from coupling
+  into the rows above and below.
+- The latch's own nets (XA, XB, OA, OB, TAIL, CLK) run in metal3 columns over the stack, A side
+  left of the centre line and B side mirrored on the right.
+- The rings of the three nfet pairs and of the three pfet pairs are strapped together, and the
+  pfet pairs' sources and the tail's source meet their rings where their lines cross them.
+- VIN, VREF, the gates' inner nets and the supplies run on metal3 tracks at both sides, with
+  mirrored tracks given equal spans. A p-tap ring on VSS encloses the whole cell.
+
+With ideal VIN and VREF, the extracted narrow cell trips at -0.04, -0.20 and -0.43 mV at taps
+4, 16 and 31, and the wide cell at +0.35 and -0.12 mV at taps 1 and 3 (tt, bisection to
+0.1 mV, ``python -m spryflash.studies.kickback --netlist build/extracted/comparator_narrow.spice
+--tap N --input-resistance 0 --tap-resistance 0`` on the netlist of ``signoff extract``, and
+the same for the wide cell with ``--variant wide``, at commit 6e8d051). The stacked layout
+before this had favoured the A side by about 3 mV.
+
+.. list-table:: Sign-off of the comparator layouts (``signoff run signoff/flash5.toml``, commit 1c31288)
    :header-rows: 1
 
    * - cell
@@ -225,13 +237,94 @@ whole cell, and every port is labelled on its metal3 track.
      - pass
      - pass
      - pass
-     - 3660.9
+     - 1702.7
    * - comparator_wide
      - pass
      - pass
      - pass
-     - 3300.4
+     - 2057.8
 
-The stacked floorplan is loose: 31 cells of this size would take about 110,000 um2 against the
-40,000 um2 of the area stretch row, before the tap capacitors. A tighter floorplan, with the
-A-side and B-side gates side by side and shorter tracks, is left for the quantizer layout.
+Extracted performance
+---------------------
+
+The comparator bench (``benches/comparator_narrow.sp`` and ``comparator_wide.sp``, generated
+by ``python -m spryflash.benches.decks``) runs the extracted cells with the tap fed through
+2 kOhm and 3 pF. Each tap has one instance that sees +1 mV and -1 mV in alternate cycles and
+one that sees a 0.3 V/ns ramp. The decision time runs from the clock edge to the buffered
+output (SA or SB) crossing half the supply, the energy counts VDD and the charge a clock driver
+would draw, with the SR latch toggling every cycle, and the aperture is the time after the
+clock edge at which the ramp must cross the tap for the decision to flip, found by bisection.
+
+.. list-table:: Comparator bench on the extracted cells (``signoff run signoff/flash5.toml --only spec``, commit 1c31288)
+   :header-rows: 1
+
+   * - cell and corner
+     - right decisions of 4
+     - decision time (ps)
+     - energy (fJ)
+     - aperture (ps)
+   * - narrow tt, taps 4 / 16 / 31
+     - 2 / 4 / 2
+     - 1878 / 989 / 972
+     - 551 / 738 / 831
+     - 866 / 263 / 190
+   * - narrow ss_cold
+     - 2 / 4 / 2
+     - none / 1161 / 1103
+     - 358 / 708 / 804
+     - out / 276 / 192
+   * - narrow ff_hot
+     - 2 / 4 / 2
+     - 1538 / 908 / 877
+     - 657 / 805 / 893
+     - 517 / 247 / 184
+   * - wide tt, tap 1
+     - 2
+     - 2064
+     - 607
+     - out
+   * - wide ss_cold
+     - 2
+     - none
+     - 331
+     - out
+   * - wide ff_hot
+     - 2
+     - 1100
+     - 732
+     - 345
+
+The own rows narrow_decisions, wide_decisions, narrow_decision_time and wide_decision_time
+are missed and listed on signoff/pending. Three causes stand out:
+
+- The reference tap's kickback moves the trip point past 1 mV. With the tap through 2 kOhm
+  and 3 pF and an ideal VIN, the extracted narrow cell trips at -1.37, +1.05 and +4.96 mV at
+  taps 4, 16 and 31, and the wide cell at -2.15 mV at tap 1 (tt). The comparator tail study
+  found no change to the comparator worth its cost and brought the shift at tap 31 to 1.4 mV
+  only with 10 pF on the tap. Through the Thevenin resistance of our own ladder of 100 Ohm
+  segments (97 Ohm at taps 1 and 31, 350 Ohm at tap 4, 800 Ohm at tap 16) the shifts are
+  -2.23, -0.20 and -4.49 mV (narrow, taps 4, 16 and 31) and -1.52 mV (wide, tap 1), because
+  the dip during evaluation then outweighs the kick at reset. These come from
+  ``python -m spryflash.studies.kickback --netlist build/extracted/comparator_narrow.spice
+  --tap N --input-resistance 0 --tap-resistance R`` (and the wide netlist with
+  ``--variant wide``) at commit 6e8d051.
+- At the lowest taps the pair works in weak inversion and its current is small, so the
+  integration nodes take long to fall. Their wiring (about 17 fF on XA against 11 fF of
+  devices) makes the extracted cell about three times slower than the schematic (624 ps at
+  tap 4, tt), and at ss_cold the lowest tap of either cell does not decide within the 2 ns
+  evaluation phase. Even at schematic level the wide cell needs 1.86 ns at tap 1, ss_cold
+  (Comparator tail), so the decision time row cannot be met by wiring alone.
+- The energy is two to three times the hand figure, from the same wiring and about 29 fF of
+  clock wiring. At 600 to 900 fJ per decision, 31 comparators would take 4.6 to 7 mW at
+  250 MHz, over the 4 mW power row by themselves.
+
+The aperture spread at tt, from 190 ps at tap 31 to 866 ps at tap 4, is far over the 20 ps
+budget of spry-flash architecture (section Comparator), as finding 13 of the design review
+foresaw.
+
+What is not run yet
+-------------------
+
+- The comparator bench has no hand check of its own beyond the tail study's tests, which
+  compare the sizing equations' decision time and energy with the bench at schematic level.
+- Noise and the crossings of the specification's ranges are not simulated yet.

@@ -1,0 +1,305 @@
+import os
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from spryflash.measure import montecarlo, offset
+from spryflash.measure.offset import MeasureError, judge, parse
+from spryflash.sizing.comparator import design, offset_sigma
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "doc" / "offset_mc.csv"
+BENCH_VARIANT, BENCH_TAP = "narrow", 31     # the tap of the offset bench that CI runs
+PROBES = 2 + offset.halvings()
+
+
+# SYNTHETIC LOGS
+
+def line(index, offset_mv, decision, settled=True, t_end=None):
+    """One probe line as the deck prints it, levels in fractions of VDD."""
+    t_end = float(decision) if t_end is None else t_end
+    sa_low, sb_low = (0.0, 1.0) if decision else (1.0, 0.0)
+    if not settled:
+        sa_low = sb_low = 1.0
+    oa_level, ob_level = (0.0, 1.0) if decision else (1.0, 0.0)
+    return f"probe {index} {offset_mv:g} {decision} {t_end:g} {1 - t_end:g} {sa_low:g} {sb_low:g} {oa_level:g} {ob_level:g}"
+
+
+def search(trip, span=offset.SPAN, resolution=offset.RESOLUTION):
+    """The probes a bisection takes for a comparator that trips at trip (mV)."""
+    probes = [(-span, int(-span > trip)), (span, int(span > trip))]
+    low, high = -span, span
+    for _ in range(offset.halvings(span, resolution)):
+        middle = (low + high) / 2
+        decision = int(middle > trip)
+        probes.append((middle, decision))
+        low, high = (low, middle) if decision else (middle, high)
+    return probes
+
+
+def log(probes, end=True):
+    lines = ["Circuit: * input-referred offset", "No. of Data Rows : 1600"]
+    lines += [line(index, *probe) for index, probe in enumerate(probes)]
+    return "\n".join(lines + ["search end"] * end) + "\n"
+
+
+def interval_probes(width, trip=7.3):
+    """A consistent search whose last interval is width (mV) wide."""
+    inner = [(trip - 20 + 2 * step, 0) for step in range(6)] + [(trip, 0), (trip + width, 1)]
+    inner += [(trip + 20 - 2 * step, 1) for step in range(PROBES - 2 - len(inner))]
+    return [(-offset.SPAN, 0), (offset.SPAN, 1)] + inner
+
+
+def test_search_recovers_trip_point():
+    for trip in (7.3, -4.1, -123.45):
+        assert judge(parse(log(search(trip)))) == pytest.approx(trip, abs=offset.RESOLUTION / 2)
+
+
+def test_bracket_reaches_resolution():
+    assert offset.halvings() == 13
+    assert 2 * offset.SPAN / 2 ** 13 <= offset.RESOLUTION < 2 * offset.SPAN / 2 ** 12
+    assert offset.halvings(0.2, 0.1) == 2
+    with pytest.raises(MeasureError, match="positive"):
+        offset.halvings(0, 0.1)
+
+
+def test_final_interval_limit():
+    assert judge(parse(log(interval_probes(0.1)))) == pytest.approx(7.35)
+    with pytest.raises(MeasureError, match="0.1100 mV wide"):
+        judge(parse(log(interval_probes(0.11))))
+
+
+def test_bracket_ends_must_decide_0_then_1():
+    cases = {(0, 0): "never flips", (1, 1): "always says 1", (1, 0): "wrong way"}
+    for (low, high), message in cases.items():
+        probes = [(-offset.SPAN, low), (offset.SPAN, high)]
+        with pytest.raises(MeasureError, match=message):
+            judge(parse(log(probes)))
+
+
+def test_bracket_must_be_the_one_asked_for():
+    probes = search(7.3, span=30.0)
+    with pytest.raises(MeasureError, match="bracket ends are -30 and \\+30"):
+        judge(parse(log(probes)))
+
+
+def test_inconsistent_probe_fails():
+    probes = search(7.3)
+    probes[5] = (probes[5][0], 1 - probes[5][1])
+    with pytest.raises(MeasureError, match="no single trip point"):
+        judge(parse(log(probes)))
+    probes = interval_probes(0.1)
+    probes[-1] = (7.0, 1)
+    with pytest.raises(MeasureError, match="0 up to \\+7.3000 mV, 1 from \\+7.0000 mV"):
+        judge(parse(log(probes)))
+
+
+def test_missing_lines_fail():
+    text = log(search(7.3)).splitlines()
+    with pytest.raises(MeasureError, match="probe 4 is missing"):
+        parse("\n".join(line for line in text if not line.startswith("probe 4 ")))
+    with pytest.raises(MeasureError, match=f"{PROBES - 1} probe lines, not {PROBES}"):
+        judge(parse(log(search(7.3)[:-1])))
+    with pytest.raises(MeasureError, match="did not finish"):
+        parse(log(search(7.3), end=False))
+    with pytest.raises(MeasureError, match="bracket alone needs 2"):
+        judge(parse(log(search(7.3)[:1])))
+    with pytest.raises(MeasureError, match="did not finish"):
+        parse("")
+
+
+def test_garbled_lines_fail():
+    good = log(search(7.3))
+    for bad in ("probe 3 12.5 1 1 0 0 1 0 nan", "probe 3 12.5 x 1 0 0 1 0 1", "probe 3 12.5 1 1 0 0 1 0",
+                "probe 3 12.5 1 1 0 0 1 0 1 7"):
+        text = good.replace(line(3, *search(7.3)[3]), bad)
+        with pytest.raises(MeasureError, match="garbled"):
+            parse(text)
+
+
+def test_decision_must_agree_with_outputs():
+    probes = search(7.3)
+    text = log(probes)
+    with pytest.raises(MeasureError, match="T and TB end at 0.500 and 0.500 of VDD"):
+        judge(parse(text.replace(line(2, *probes[2]), line(2, *probes[2], t_end=0.5))))
+    with pytest.raises(MeasureError, match="did not decide at \\+0.0000 mV"):
+        judge(parse(text.replace(line(2, *probes[2]), line(2, *probes[2], t_end=1.0 - probes[2][1]))))
+    wrong_side = line(2, *probes[2]).split()
+    wrong_side[-2:] = wrong_side[-1:-3:-1]
+    with pytest.raises(MeasureError, match="disagrees with OA"):
+        parse(text.replace(line(2, *probes[2]), " ".join(wrong_side)))
+
+
+def test_undecided_probe_only_near_trip_point():
+    def undecided(distance):
+        probes = interval_probes(0.1)
+        lines = [line(index, *probe) for index, probe in enumerate(probes)]
+        lines[5] = line(5, 7.35 - distance, 0, settled=False)
+        return "\n".join(lines + ["search end"])
+
+    assert judge(parse(undecided(0.99 * offset.METASTABLE))) == pytest.approx(7.35)
+    with pytest.raises(MeasureError, match="did not decide at \\+6.3400 mV, -1.0100 mV from its trip point"):
+        judge(parse(undecided(1.01 * offset.METASTABLE)))
+    text = log(search(7.3)).replace(line(0, -offset.SPAN, 0), line(0, -offset.SPAN, 0, settled=False))
+    with pytest.raises(MeasureError, match="did not decide at the bracket end -400 mV"):
+        judge(parse(text))
+
+
+def test_bad_arguments_fail():
+    for tap in (0, 32, 1.5, True):
+        with pytest.raises(MeasureError, match="tap"):
+            offset.tap_voltage(tap)
+    with pytest.raises(MeasureError, match="subcircuit"):
+        offset.deck("comparator narrow", 16, "h.spice", "n.spice")
+    with pytest.raises(MeasureError, match="cycles"):
+        offset.deck("comparator_narrow", 16, "h.spice", "n.spice", cycles=0)
+
+
+def test_deck_form():
+    text = offset.deck("comparator_narrow", 31, "/h/header.spice", "/n/cells.spice")
+    assert text.startswith("* input-referred offset of comparator_narrow at tap 31 (1.325 V)")
+    assert '.include "/h/header.spice"' in text and '.include "/n/cells.spice"' in text
+    assert "set num_threads=1" in text and f"let probes = {PROBES}" in text
+    assert "Rtap TAP VREF 2000" in text and "Ctap VREF 0 3e-12" in text
+    assert "pulse(0 {vdd} 1n 20p 20p 1.98n 4n)" in text and ".ic v(VREF)={vref_start}" in text
+
+
+# BEHAVIOURAL COMPARATOR
+
+MODEL = """\
+* clocked comparator model with a known offset
+.subckt {name} VIN VREF CLK T TB VDD VSS
+Bwin W VSS V = {win}
+Boa OA VSS V = v(VDD,VSS) - v(CLK,VSS) * v(W,VSS)
+Bob OB VSS V = v(VDD,VSS) - v(CLK,VSS) * (1 - v(W,VSS))
+Bsa SA VSS V = v(OA,VSS)
+Bsb SB VSS V = v(OB,VSS)
+Sset VDD H VDD SA latch_switch
+Sreset H VSS VDD SB latch_switch
+Chold H VSS 100f
+Bt T VSS V = v(H,VSS)
+Btb TB VSS V = v(VDD,VSS) - v(H,VSS)
+.model latch_switch sw vt=0.9 vh=0.1 ron=100 roff=1e12
+.ends {name}
+"""
+SENSE = {"right": "u(v(VIN,VREF) - {offset})", "wrong": "u(v(VREF,VIN) - {offset})", "stuck": "0"}
+
+
+def model(folder, name, offset_mv, sense="right"):
+    win = SENSE[sense].format(offset=f"{offset_mv}m")
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(MODEL.format(name=name, win=win))
+    header = folder / "header.spice"
+    header.write_text(".option seed=1\n.temp 27\n.param vdd=1.8\n")
+    return header, netlist
+
+
+def command(folder, name, tap=16, netlist=None):
+    header, netlist = folder / "header.spice", netlist or folder / f"{name}.spice"
+    environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                                "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, "-m", "spryflash.measure.offset", "--cell", name, "--tap", str(tap)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.ngspice
+def test_model_offset_recovered(tmp_path):
+    model(tmp_path, "comparator_model", 7.3)
+    done = command(tmp_path, "comparator_model")
+    assert done.returncode == 0, done.stderr
+    name, equals, value = done.stdout.split()
+    assert (name, equals) == ("offset_mv", "=")
+    assert float(value) == pytest.approx(7.3, abs=0.1)
+    header, netlist = model(tmp_path, "comparator_model", -4.1)
+    assert offset.measure("comparator_model", 4, header, netlist, tmp_path) == pytest.approx(-4.1, abs=0.1)
+
+
+@pytest.mark.ngspice
+def test_model_that_never_flips_fails(tmp_path):
+    model(tmp_path, "comparator_stuck", 0.0, "stuck")
+    done = command(tmp_path, "comparator_stuck")
+    assert done.returncode != 0 and not done.stdout
+    assert "never flips" in done.stderr
+
+
+@pytest.mark.ngspice
+def test_model_of_wrong_sense_fails(tmp_path):
+    model(tmp_path, "comparator_reversed", 2.0, "wrong")
+    done = command(tmp_path, "comparator_reversed", tap=31)
+    assert done.returncode != 0 and not done.stdout
+    assert "wrong way" in done.stderr
+
+
+@pytest.mark.ngspice
+def test_missing_cell_fails(tmp_path):
+    _, netlist = model(tmp_path, "comparator_model", 1.0)
+    done = command(tmp_path, "comparator_absent", netlist=netlist)
+    assert done.returncode != 0 and "offset: ngspice" in done.stderr
+
+
+# MONTE CARLO RECORD
+
+def table_of(sigmas, failed=()):
+    table = {}
+    for (variant, tap), sigma in sigmas.items():
+        values = [-sigma, sigma] * 10 + [None] * ((variant, tap) in failed)
+        table[(variant, "tt", tap)] = dict(enumerate(values, 1))
+    return table
+
+
+def test_worst_tap_in_both_orders():
+    assert montecarlo.worst(table_of({("narrow", 16): 3.0, ("narrow", 31): 4.0}), "narrow", (16, 31)) == 31
+    assert montecarlo.worst(table_of({("narrow", 16): 4.0, ("narrow", 31): 3.0}), "narrow", (16, 31)) == 16
+    failed = table_of({("narrow", 16): 1.0, ("narrow", 31): 4.0}, failed=[("narrow", 16)])
+    assert montecarlo.worst(failed, "narrow", (16, 31)) == 31
+    failed[("narrow", "tt", 16)] = {1: None, 2: 3.0}
+    assert montecarlo.worst(failed, "narrow", (16, 31)) == 16
+    assert montecarlo.worst(failed, "narrow", (4, 8)) is None
+
+
+def test_worst_over_all_in_both_orders():
+    for narrow, wide, expected in ((3.0, 5.0, "wide"), (5.0, 3.0, "narrow")):
+        text = montecarlo.summary(table_of({("narrow", 31): narrow, ("wide", 1): wide}))
+        assert text.splitlines()[-1].startswith(f"worst over all at tt: comparator_{expected}")
+
+
+def test_record_rows_must_be_whole(tmp_path):
+    path = tmp_path / "offset_mc.csv"
+    montecarlo.write_csv({("narrow", "tt", 31, 1): (-82.3731, ""), ("narrow", "tt", 31, 2): (None, "did not decide")},
+                         path)
+    assert path.read_text().startswith("# generated by make mc")
+    assert montecarlo.read_csv(path) == {("narrow", "tt", 31): {1: -82.3731, 2: None}}
+    text = path.read_text()
+    for bad in (text.replace("-82.3731", "x"), text.replace("did not decide", ""),
+                text.replace("cell,corner", "cell,place"), text.replace("-82.3731", "nan"), ""):
+        path.write_text(bad)
+        with pytest.raises(montecarlo.MonteCarloError):
+            montecarlo.read_csv(path)
+
+
+def test_header_swaps_passive_corners():
+    defined = montecarlo.corners(ROOT / montecarlo.LIMITS)
+    cold = montecarlo.header(defined["ss_cold"], 7)
+    assert ".param MC_MM_SWITCH=1" in cold and "parameters_fet_ss.spice" in cold
+    assert "parameters_res_high.spice" in cold and "res_high__cap_high.spice" in cold and "res_nom" not in cold
+    assert ".option seed=7" in cold and ".temp -40" in cold
+    hot = montecarlo.header(defined["ff_hot"], 1)
+    assert "parameters_cap_low.spice" in hot and ".temp 125" in hot
+    with pytest.raises(montecarlo.MonteCarloError, match="nokit"):
+        montecarlo.header(defined["tt"], 1, pdk_root="/nokit")
+
+
+# HAND AGAINST SIMULATION
+
+@pytest.mark.xfail(strict=True, reason="the sizing equations refer the latch nfets' share through an integration "
+                                       "gain of about 12 at tap 31, where the Monte Carlo shows about 1")
+def test_offset_sigma_against_monte_carlo():
+    recorded = montecarlo.read_csv(RECORD)[(BENCH_VARIANT, "tt", BENCH_TAP)]
+    samples = [recorded[seed] for seed in range(1, 41)]
+    assert None not in samples, "a recorded sample at the bench tap failed"
+    simulated = statistics.stdev(samples)
+    hand = offset_sigma(design(BENCH_VARIANT), BENCH_TAP, "tt") * 1e3
+    assert 1 / 1.5 < simulated / hand < 1.5, f"40-sample sigma {simulated:.2f} mV against {hand:.2f} mV by hand"
