@@ -157,7 +157,7 @@ worked through with the shortest run that shows it, and all four held for the ar
        ladder kickback decks drive VIN through it. With all 31 comparators a capacitor on VIN is
        the remedy that works: in the slow ramp 20 pF moves the transitions by -1.6 to +10.9 mV
        at tt, ss and ff, with no missing code and INL within 0.45 LSB including its one-step
-       bound, and 30 pF by -1.6 to +4.7 mV at tt. Without it the ramp never reaches code 31.
+       bound, and 30 pF by -1.6 to +4.7 mV at the same corners. Without it the ramp never reaches code 31.
        The own 2.5 mV target is still missed (plan:kickback).
      - ``python -m spryflash.studies.kickback`` (commit e9c51ba) for one comparator, and
        ``python -m spryflash.studies.ladder_kickback`` (Ladder kickback) for all 31; the

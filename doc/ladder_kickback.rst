@@ -188,6 +188,20 @@ capacitor on VIN helped. We then ran the slow ramp with no remedy and with 20, 2
      - 0.0
      - 0.25
      - 0.38
+   * - 30 pF
+     - ss, -40 C
+     - -1.6 to +4.7
+     - 3.1
+     - 0.0
+     - 0.25
+     - 0.38
+   * - 30 pF
+     - ff, 125 C
+     - -1.6 to +4.7
+     - 3.1
+     - 0.0
+     - 0.26
+     - 0.32
 
 Each transition is known to within 1.56 mV and each difference to within 3.1 mV, so an
 adjacent difference of 3.1 mV is a single ramp step and cannot be told apart from one of
@@ -294,8 +308,8 @@ the report, and ``--replay ... --record doc/ladder_kickback.csv`` writes the rec
      - ramps with 20 pF (41 to 44 min each)
    * - ``--variants cin_25p --corners tt ss ff --ramp --processes 3``
      - ramps with 25 pF
-   * - ``--variants cin_30p --corners tt --ramp --processes 1``
-     - ramp with 30 pF
+   * - ``--variants cin_30p --corners tt --ramp --processes 1``, then ``--corners ss ff``
+     - ramps with 30 pF
    * - ``--variants baseline cin_20p --corners tt --taps 7 8 16 --disturbance --processes 1``
      - VIN and the taps in the third clock
    * - ``--variants cin_20p --corners tt --taps 16 --disturbance --cycles 30``, with
@@ -305,7 +319,7 @@ the report, and ``--replay ... --record doc/ladder_kickback.csv`` writes the rec
 What is not run
 ---------------
 
-- The ramp at ss and ff with no remedy and with 30 pF, and a remedy that meets 2.5 mV.
+- The ramp at ss and ff with no remedy, and a remedy that meets 2.5 mV.
 - A search that keeps the periodic state between probes (section Search against ramp).
 - A finer ramp, which would resolve the adjacent differences against 2.5 mV.
 - Larger bleeds than 2 uA, other neutralising capacitors than 2 fF, and the pfet pair at the

@@ -115,13 +115,15 @@ def variant_named(name, variants=VARIANTS):
 
 
 def check_tap(tap):
-    if isinstance(tap, bool) or not isinstance(tap, int) or not 1 <= tap <= TAPS:
-        raise StudyError(f"tap must be a whole number from 1 to {TAPS}, got {tap!r}")
+    try:
+        offset.check_tap(tap)
+    except offset.MeasureError as error:
+        raise StudyError(str(error)) from None
 
 
 def tap_voltage(tap):
     check_tap(tap)
-    return VREFN + tap * LSB
+    return offset.tap_voltage(tap)
 
 
 def cell_name(flavour):
