@@ -283,9 +283,10 @@ Runs
 ----
 
 Every run used the decks of commit 1e051b6, and each ran as
-``python -m spryflash.studies.ladder_kickback`` with the options below. The commit that adds
-this note changes only the report and adds the record. ``--replay`` with the saved runs prints
-the report, and ``--replay ... --record doc/ladder_kickback.csv`` writes the record.
+``python -m spryflash.studies.ladder_kickback`` with the options below. Later commits change
+only the report, the record and where the tap checks come from. ``--replay`` with the saved
+runs prints the report, and ``--replay ... --record doc/ladder_kickback.csv`` writes the
+record.
 
 .. list-table:: Runs of the study
    :header-rows: 1
