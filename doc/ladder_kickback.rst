@@ -327,7 +327,7 @@ What is not run
   lowest taps with a VIN capacitor.
 - Extracted cells, and the sine and startup benches with the capacitor.
 
-The plan needs a choice here. A larger capacitor lowers the shift and the bandwidth together, so
-the 2.5 mV target and a 121 MHz input are not met at once with 50 Ohm. The other ways are to
-draw less charge from VIN (a smaller input pair, which costs offset), or to buffer VIN on chip,
-which costs power.
+spry-flash architecture (section Ladder and kickback) needs a choice here. A larger capacitor
+lowers the shift and the bandwidth together, so the 2.5 mV target and a 121 MHz input are not
+met at once with 50 Ohm. The other ways are to draw less charge from VIN (a smaller input pair,
+which costs offset), or to buffer VIN on chip, which costs power.

@@ -526,20 +526,33 @@ def test_ramp_names_its_largest_shift_and_adjacent_difference():
 RECORD = Path(__file__).resolve().parents[1] / "doc" / "ladder_kickback.csv"
 
 
-def search_against_ramp(variant, margin):
-    table = study.read_record(RECORD)
-    search, ramp = table[(variant, "tt", 16, "search")], table[(variant, "tt", 16, "ramp")]
-    assert search is not None and ramp is not None
-    # a ramp transition lies within half a ramp step of the true one
-    step = 1e3 * (study.VREFP - study.VREFN) / study.RAMP_SAMPLES
-    assert abs(search - ramp) <= step / 2 + margin
+def table_of(search, ramp):
+    return {("baseline", "tt", 16, "search"): search, ("baseline", "tt", 16, "ramp"): ramp}
+
+
+@pytest.mark.parametrize("search, ramp", [(10.0, 3.0), (3.0, 10.0)])
+def test_search_against_ramp_just_past_its_limit_fails_in_both_orders(search, ramp):
+    limit = study.RAMP_STEP_MV / 2 + 5.0
+    assert study.RAMP_STEP_MV == pytest.approx(3.125)
+    inside = ramp + (limit - 0.01 if search > ramp else -(limit - 0.01))
+    assert abs(study.search_against_ramp(table_of(inside, ramp), "baseline", "tt", 16, 5.0)) < limit
+    outside = ramp + (limit + 0.01 if search > ramp else -(limit + 0.01))
+    with pytest.raises(StudyError, match="apart"):
+        study.search_against_ramp(table_of(outside, ramp), "baseline", "tt", 16, 5.0)
+
+
+def test_search_against_ramp_without_both_figures_fails():
+    with pytest.raises(StudyError, match="no figure"):
+        study.search_against_ramp(table_of(None, 3.0), "baseline", "tt", 16, 5.0)
+    with pytest.raises(StudyError, match="holds no"):
+        study.search_against_ramp(table_of(3.0, 3.0), "baseline", "ss", 16, 5.0)
 
 
 def test_search_agrees_with_the_ramp_without_a_remedy():
-    search_against_ramp("baseline", 5.0)
+    study.search_against_ramp(study.read_record(RECORD), "baseline", "tt", 16, 5.0)
 
 
 @pytest.mark.xfail(strict=True, reason="plan:kickback_search: each probe restarts from an operating point and the "
                                        "ladder has not settled, so the search reads 6 mV below the ramp")
 def test_search_agrees_with_the_ramp_with_20_pf():
-    search_against_ramp("cin_20p", 1.0)
+    study.search_against_ramp(study.read_record(RECORD), "cin_20p", "tt", 16, 1.0)

@@ -57,6 +57,7 @@ SCREEN_TAPS = (1, 7, 8, 16, 31)
 RAMP_SAMPLES_PER_LSB = 8
 RAMP_SAMPLES = RAMP_SAMPLES_PER_LSB * (TAPS + 1)
 RAMP_PRINT_STEP = 0.1e-9        # s, the grid the waveforms are written on
+RAMP_STEP_MV = 1e3 * (VREFP - VREFN) / RAMP_SAMPLES
 
 
 class Variant(NamedTuple):
@@ -802,6 +803,22 @@ def read_record(path):
             raise StudyError(f"{path}: row {row!r} needs exactly one of a shift and an error")
         table[key] = value
     return table
+
+
+def search_against_ramp(table, variant, corner, tap, margin):
+    """Search shift less ramp transition (mV) at one tap; over half a ramp step plus margin fails."""
+    try:
+        search, transition = table[(variant, corner, tap, "search")], table[(variant, corner, tap, "ramp")]
+    except KeyError as error:
+        raise StudyError(f"the record holds no {error.args[0]}") from None
+    if search is None or transition is None:
+        raise StudyError(f"{variant}, {corner}, tap {tap}: the record holds no figure of the search or of the ramp")
+    # a ramp transition lies within half a ramp step of the true one
+    difference = search - transition
+    if abs(difference) > RAMP_STEP_MV / 2 + margin:
+        raise StudyError(f"{variant}, {corner}, tap {tap}: the search reads {search:+.2f} mV and the ramp "
+                         f"{transition:+.2f} mV, more than {RAMP_STEP_MV / 2 + margin:.2f} mV apart")
+    return difference
 
 
 # RAMP
