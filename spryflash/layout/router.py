@@ -100,6 +100,13 @@ class ChannelRouter:
             low, high = self.spans.get(("column", net, x), (access.y, access.y))
             self.spans[("column", net, x)] = (min(low, access.y), max(high, access.y))
 
+    def touch(self, net, x, y):
+        """Carry a column to height y without a via, where the line's own m3 already meets it."""
+        if x not in self.columns.get(net, []):
+            raise RoutingError(f"net {net} has no column at x={x}")
+        low, high = self.spans.get(("column", net, x), (y, y))
+        self.spans[("column", net, x)] = (min(low, y), max(high, y))
+
     def connect(self, layout, access, net, side, owner=None):
         """Join one end of a line to the net's track on that side; owner is the line's own cell."""
         if side not in SIDES:

@@ -1,20 +1,52 @@
-from spryflash.primitives import DevicePair, LogicCell, MimArray
+from spryflash.primitives import DevicePair, GuardRing, LogicCell, MimArray
+from spryflash.primitives.geometry import Layout, Rect, centred, snap
 from spryflash.sizing import strongarm as sizing
 
-from .comparator import matched_style
+from .comparator import _even, _tie_to_ring, matched_style
 from .composite import Composite
+from .router import ChannelRouter
 
 PORTS = ("VIN", "VREF", "CLK", "BIAS", "T", "TB", "VDD", "VSS")
 BIAS_PORTS = ("IBIAS", "BIASP", "VDD", "VSS")
 
+# STACK, BOTTOM TO TOP
+# The rows of the pair's polarity share one ring and the other rows another; the input pair
+# stands inside the first with its own ring and dummies.
+RAIL_ROWS = ("source", "switch", "pair", "latchin")
+FAR_ROWS = ("preint", "latchout", "preout")
+NESTED = "pair"
+NESTED_MARGIN = {"ptap": 0.4, "mvptap": 0.6, "nwell": 0.6}   # own ring's outer edge to the rows and shared ring
+RING_GAP = 0.8         # between the two shared rings
+GATE_GAP = 0.8         # between stacked gates
+COLUMN_GAP = 1.4       # between the A-side and B-side gates
+RING_MARGIN = 0.6      # outermost track to the outer ring
+# Latch nets run in m3 columns over the stack, A side left of the centre line. N runs only
+# below the pair, under the ends of OA and OB, and meets the switch's own source straps.
+COLUMNS = {"OA": [-2.4], "XA": [-1.6], "CLOCK": [-0.8, 0.8], "TAIL": [0.0], "XB": [1.6], "OB": [2.4],
+           "N": [-2.1, 2.1]}
+MIRRORED_COLUMNS = (("OA", -2.4, "OB", 2.4), ("XA", -1.6, "XB", 1.6), ("CLOCK", -0.8, "CLOCK", 0.8),
+                    ("N", -2.1, "N", 2.1))
+LEFT = ("VIN", "BIAS", "OAI", "SA", "T", "TB", "VDD", "VSS")
+RIGHT = ("VREF", "BIAS", "OBI", "SB", "TB", "T", "VDD", "VSS")
+GATE_ROWS = (("bufa1", "bufb1"), ("bufa2", "bufb2"), ("nandt", "nandtb"))
+BRIDGED = ("T", "TB")
 
-def _pair(part, style, common_source=False):
-    return DevicePair(part.flavour, part.w, part.l, part.fingers, style, common_source=common_source)
+
+def _pair(part, style, common_source=False, span=None):
+    return DevicePair(part.flavour, part.w, part.l, part.fingers, style, common_source=common_source,
+                      own_ring=span is None, span=span)
 
 
-def _parallel(part):
+def _parallel(part, span=None):
     """Both halves of a pair in parallel, for a single device of even finger count."""
-    return DevicePair(part.flavour, part.w, part.l, part.fingers // 2, "id", common_source=True)
+    return DevicePair(part.flavour, part.w, part.l, part.fingers // 2, "id", common_source=True,
+                      own_ring=span is None, span=span)
+
+
+def _span(widths):
+    """Inner width of a shared ring: the widest row, rounded up to an even number of 0.01 um steps."""
+    steps = -(-round(max(widths) * 100 - 1e-6) // 2) * 2
+    return round(steps / 100, 2)
 
 
 class StrongArm(Composite):
@@ -28,7 +60,6 @@ class StrongArm(Composite):
     """
 
     ports = PORTS
-    drawn = False
 
     def __init__(self, flavour, sizes=None, name=None):
         self.flavour = flavour
@@ -37,6 +68,9 @@ class StrongArm(Composite):
             raise ValueError(f"the sizes are for {self.sizes.input_pair.flavour}, not {flavour}")
         self._name = name
         self.polarity = sizing.polarity(flavour)
+        # Only the nfet cells are drawn; the pfet cell stays a schematic, the record of the study.
+        self.drawn = self.polarity == "n"
+        self.clock = "CLK" if self.polarity == "n" else "CLKB"
         self.parts = self._parts()
         self.check_parts()
 
@@ -52,21 +86,37 @@ class StrongArm(Composite):
             rail, far, clock = "VDD", "VSS", "CLKB"
         # The switch sits above the source, so that the source stays in saturation or triode
         # with its channel formed and its gate draws no charge from the shared bias line.
+        makers = {
+            "switch": lambda span: _parallel(s.switch, span),
+            "source": lambda span: _parallel(s.source, span),
+            "latchin": lambda span: _pair(s.latch_in, matched_style(s.latch_in), span=span),
+            "latchout": lambda span: _pair(s.latch_out, matched_style(s.latch_out), common_source=True, span=span),
+            "preint": lambda span: _pair(s.precharge_int, "id", common_source=True, span=span),
+            "preout": lambda span: _pair(s.precharge_out, "id", common_source=True, span=span),
+        }
+        pair = _pair(s.input_pair, "cc", common_source=True)
+        devices = {}
+        if self.drawn:
+            ring = pair.geometry()[-1]
+            nested = ring.outer.width + 2 * NESTED_MARGIN[ring.kind]
+            rail_span = _span([makers[label](None).natural_width for label in RAIL_ROWS if label != NESTED]
+                              + [nested])
+            far_span = _span([makers[label](None).natural_width for label in FAR_ROWS])
+            for rows, span in ((RAIL_ROWS, rail_span), (FAR_ROWS, far_span)):
+                devices.update({label: makers[label](span) for label in rows if label != NESTED})
+        else:
+            devices = {label: make(None) for label, make in makers.items()}
         parts = [
-            ("switch", _parallel(s.switch), {"DA": "TAIL", "GA": clock, "DB": "TAIL", "GB": clock, "S": "N",
-                                             "B": rail}),
-            ("source", _parallel(s.source), {"DA": "N", "GA": "BIAS", "DB": "N", "GB": "BIAS", "S": rail,
-                                             "B": rail}),
-            ("pair", _pair(s.input_pair, "cc", common_source=True),
-             {"DA": "XA", "GA": "VIN", "DB": "XB", "GB": "VREF", "S": "TAIL", "B": rail}),
-            ("latchin", _pair(s.latch_in, matched_style(s.latch_in)),
+            ("switch", devices["switch"], {"DA": "TAIL", "GA": clock, "DB": "TAIL", "GB": clock, "S": "N",
+                                           "B": rail}),
+            ("source", devices["source"], {"DA": "N", "GA": "BIAS", "DB": "N", "GB": "BIAS", "S": rail,
+                                           "B": rail}),
+            ("pair", pair, {"DA": "XA", "GA": "VIN", "DB": "XB", "GB": "VREF", "S": "TAIL", "B": rail}),
+            ("latchin", devices["latchin"],
              {"DA": "OA", "GA": "OB", "SA": "XA", "DB": "OB", "GB": "OA", "SB": "XB", "B": rail}),
-            ("latchout", _pair(s.latch_out, matched_style(s.latch_out), common_source=True),
-             {"DA": "OA", "GA": "OB", "DB": "OB", "GB": "OA", "S": far, "B": far}),
-            ("preint", _pair(s.precharge_int, "id", common_source=True),
-             {"DA": "XA", "GA": clock, "DB": "XB", "GB": clock, "S": far, "B": far}),
-            ("preout", _pair(s.precharge_out, "id", common_source=True),
-             {"DA": "OA", "GA": clock, "DB": "OB", "GB": clock, "S": far, "B": far}),
+            ("latchout", devices["latchout"], {"DA": "OA", "GA": "OB", "DB": "OB", "GB": "OA", "S": far, "B": far}),
+            ("preint", devices["preint"], {"DA": "XA", "GA": clock, "DB": "XB", "GB": clock, "S": far, "B": far}),
+            ("preout", devices["preout"], {"DA": "OA", "GA": clock, "DB": "OB", "GB": clock, "S": far, "B": far}),
         ]
         inverter = LogicCell("inv", s.buffer_n.width, s.buffer_p.width, s.buffer_n.l)
         nand = LogicCell("nand2", s.nand_n.width, s.nand_p.width, s.nand_n.l)
@@ -88,8 +138,156 @@ class StrongArm(Composite):
         ]
         return parts
 
+    # LAYOUT
     def layout(self):
-        raise NotImplementedError(f"{self.name} has no layout yet")
+        if not self.drawn:
+            raise NotImplementedError(f"{self.name} has no layout; only the nfet cells are drawn")
+        cell = Layout(self.name)
+        parts = {label: (part, nets) for label, part, nets in self.parts}
+        layouts = {part.name: part.layout() for part in self.subprimitives()}
+        placed = []          # label, layout, accesses in the parent, cell box, side
+        rings = []           # shared ring, its net, its first row
+
+        # CENTRE STACK
+        y = 0.0
+        for rows, net in ((RAIL_ROWS, self._rail), (FAR_ROWS, self._far)):
+            bottom = y
+            for label in rows:
+                part, _ = parts[label]
+                sub = layouts[part.name]
+                if label == NESTED:
+                    outer = part.geometry()[-1]
+                    margin = NESTED_MARGIN[outer.kind]
+                    origin = snap(y + margin - outer.outer.y0)
+                    top = snap(origin + outer.outer.y1 + margin)
+                else:
+                    box = part.geometry()[-1].box
+                    origin = snap(y - box.y0)
+                    top = snap(origin + box.y1)
+                cell.place(part.name, 0.0, origin, sub.bbox)
+                placed.append((label, sub, [access.moved(0.0, origin) for access in sub.accesses],
+                               sub.bbox.moved(0.0, origin), None))
+                y = top
+            first = parts[rows[0]][0] if rows[0] != NESTED else parts[rows[1]][0]
+            span = first.span
+            ring = GuardRing(first.ring_kind, Rect(snap(-span / 2), snap(bottom), snap(span / 2), snap(y)),
+                             name=f"{self.name}_{first.ring_kind}")
+            ring.draw(cell, net=net, label=False, shield=True)
+            rings.append((ring, net, rows[0] if rows[0] != NESTED else rows[1]))
+            y = snap(ring.outer.y1 + RING_GAP + (ring.tap / 2 + 0.115 if ring.kind != "nwell" else 0.0))
+
+        # GATES, A SIDE LEFT AND B SIDE MIRRORED ON THE RIGHT
+        gate = layouts[parts[GATE_ROWS[0][0]][0].name]
+        edge = max(COLUMN_GAP / 2 + gate.bbox.width, cell.bbox.x1)
+        for left_label, right_label in GATE_ROWS:
+            (left_part, _), (right_part, _) = parts[left_label], parts[right_label]
+            if left_part.name != right_part.name:
+                raise ValueError(f"{left_label} and {right_label} must be the same cell to mirror")
+            sub = layouts[left_part.name]
+            origin = snap(y - sub.bbox.y0)
+            left_x = snap(-edge - sub.bbox.x0)
+            right_x = snap(edge + sub.bbox.x0)
+            cell.place(left_part.name, left_x, origin, sub.bbox)
+            cell.place(right_part.name, right_x, origin, sub.bbox, orientation="h")
+            placed.append((left_label, sub, [access.moved(left_x, origin) for access in sub.accesses],
+                           sub.bbox.moved(left_x, origin), "left"))
+            placed.append((right_label, sub, [access.mirrored().moved(right_x, origin) for access in sub.accesses],
+                           sub.bbox.mirrored().moved(right_x, origin), "right"))
+            y = snap(origin + sub.bbox.y1 + GATE_GAP)
+
+        # ROUTING
+        columns = {(self.clock if net == "CLOCK" else net): xs for net, xs in COLUMNS.items()}
+        mirrored_columns = [(self.clock if a == "CLOCK" else a, ax, self.clock if b == "CLOCK" else b, bx)
+                            for a, ax, b, bx in MIRRORED_COLUMNS]
+        core = cell.bbox
+        router = ChannelRouter(LEFT, RIGHT, core, obstacles=[box for *_, box, _ in placed], columns=columns)
+        first_rows = {label for _, _, label in rings}
+        for label, sub, accesses, box, side in placed:
+            part, nets = parts[label]
+            ring_net = nets.get("B")
+            shared = isinstance(part, DevicePair) and not part.own_ring
+            keepout = []
+            if isinstance(part, DevicePair) and part.common_source:
+                keepout = [access.x0 + 0.2 for access in accesses if access.name == "S"][:1] + \
+                          [access.x1 - 0.2 for access in accesses if access.name == "S"][:1]
+            for access in accesses:
+                net = nets[access.name]
+                if access.name == "B":
+                    if shared and label not in first_rows:
+                        continue
+                elif side is None and net == ring_net:
+                    if shared:
+                        _reach_ring(cell, access, part)
+                    else:
+                        _tie_to_ring(cell, access)
+                    continue
+                if net in columns and access.name == "S" and keepout and all(
+                        min(abs(x - other) for other in keepout) <= 0.1 for x in columns[net]):
+                    # the pair's own m3 straps at its ends overlap the columns, so no via is added
+                    for x in columns[net]:
+                        router.touch(net, x, access.y)
+                    continue
+                if net in columns:
+                    router.reach_column(cell, access, net, owner=box, keepout=keepout)
+                    continue
+                for where in ([side] if side else router.sides_of(net)):
+                    router.connect(cell, access, net, where, owner=box)
+        bridge_y = snap(core.y1 + 0.6)
+        for net in BRIDGED:
+            router.bridge(cell, net, bridge_y)
+            bridge_y = snap(bridge_y + 0.6)
+        mirrored = [(("left", left), ("right", right)) for left, right in zip(LEFT, RIGHT)]
+        mirrored += [(("column", left, left_x), ("column", right, right_x))
+                     for left, left_x, right, right_x in mirrored_columns]
+        router.tracks(cell, mirrored=mirrored)
+
+        # OUTER RING
+        low, high = router.extent()
+        ring_box = Rect(snap(low - RING_MARGIN), snap(core.y0 - RING_MARGIN),
+                        snap(high + RING_MARGIN), snap(bridge_y + RING_MARGIN))
+        ring = GuardRing("ptap", _even(ring_box), name=self.name + "_ring")
+        ring.draw(cell, net="VSS", label=False)
+        # The outer ring's substrate fill covers the shared n-well ring, which is drawn in this
+        # cell too, so its well is painted again on top.
+        for shared, _, _ in rings:
+            if shared.kind == "nwell":
+                cell.paint("nwell", shared.outer)
+        vss = router.track_rect("left", "VSS")
+        tie_y = snap(vss.y0 + 0.3)
+        cell.via("via1", Rect(ring.centre.x0 - 0.13, tie_y - 0.13, ring.centre.x0 + 0.13, tie_y + 0.13))
+        cell.paint("metal2", Rect(ring.centre.x0 - 0.13, tie_y - 0.18, vss.x1, tie_y + 0.18))
+        cell.paint("via2", Rect(vss.cx - 0.14, tie_y - 0.14, vss.cx + 0.14, tie_y + 0.14))
+
+        # LABELS
+        right_nets = ("VREF", "OBI", "SB", "TB")
+        inner = ("XA", "XB", "OA", "OB", "TAIL", "N", "OAI", "OBI", "SA", "SB")
+        for net in self.ports + inner:
+            if net in columns:
+                track = router.track_rect("column", net, columns[net][0])
+            else:
+                track = router.track_rect("right" if net in right_nets else "left", net)
+            mark = Rect(track.x0, track.cy - 0.3, track.x1, track.cy + 0.3)
+            if net in self.ports:
+                cell.pin(net, "metal3", mark)
+            else:
+                cell.label(net, "metal3", mark)
+        return cell
+
+    @property
+    def _rail(self):
+        return "VSS" if self.polarity == "n" else "VDD"
+
+    @property
+    def _far(self):
+        return "VDD" if self.polarity == "n" else "VSS"
+
+
+def _reach_ring(cell, access, part):
+    """A line on the shared ring's net, carried on m2 from both its ends to the ring's sides."""
+    ring = part.geometry()[-1].centre
+    for end, side in ((access.x0, ring.x0), (access.x1, ring.x1)):
+        cell.paint("metal2", Rect(min(end, side) - 0.13, access.y - 0.18, max(end, side) + 0.13, access.y + 0.18))
+        cell.via("via1", centred(side, access.y, 0.26, 0.26))
 
 
 class BiasLine(Composite):

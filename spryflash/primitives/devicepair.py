@@ -2,7 +2,7 @@ import functools
 import itertools
 
 from .base import Device, Primitive
-from .geometry import Layout, Rect, centred, on_grid, snap
+from .geometry import Layout, Rect, centred, fmt, on_grid, snap
 from .guardring import GuardRing
 from .mos import Finger, ParameterError, check_device, diff_space, diff_tap_space, polarity, tag, thick_oxide
 
@@ -56,9 +56,14 @@ class DevicePair(Primitive):
     gate on an m2 line beyond its buses, so that the two sides see mirrored wiring. Every line
     runs the full width of the cell; a common source has a line on each side. A thick-oxide
     flavour is spaced by the thick-oxide rules and ringed by a thick-oxide p-tap.
+
+    With own_ring False the pair is drawn for a ring that its parent draws around several
+    rows: no ring of its own, and span (the ring's inner width) sets how far the lines and the
+    dummies' ties reach, so that every row of one ring ends on its sides.
     """
 
-    def __init__(self, flavour, w, l, fingers, style="cc", common_source=False, name=None):
+    def __init__(self, flavour, w, l, fingers, style="cc", common_source=False, name=None, own_ring=True,
+                 span=None):
         check_device(flavour, w, l)
         if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
             raise ParameterError(f"fingers must be a whole number of at least 1, not {fingers!r}")
@@ -69,6 +74,15 @@ class DevicePair(Primitive):
         self.flavour, self.w, self.l, self.fingers_per_device = flavour, w, l, fingers
         self.style, self.common_source = style, common_source
         self._name = name
+        self.own_ring = own_ring
+        if own_ring and span is not None:
+            raise ParameterError("a span is given only to a pair drawn without its own ring")
+        if not own_ring:
+            if span is None:
+                raise ParameterError("a pair drawn without its own ring needs the span of the ring it sits in")
+            if not on_grid(span):
+                raise ParameterError(f"span {span} um is not on the 0.01 um grid")
+        self.span = span
         self.polarity = polarity(flavour)
         if self.polarity == "p":
             self.ring_kind = "nwell"
@@ -79,12 +93,15 @@ class DevicePair(Primitive):
         self.bottom_buses = ("DB", "S" if common_source else "SB")
         self.finger_a = Finger(flavour, w, l, "top", head_offset(len(self.top_buses)))
         self.finger_b = Finger(flavour, w, l, "bottom", head_offset(len(self.bottom_buses)))
+        if span is not None and span < self.natural_width - 1e-9:
+            raise ParameterError(f"span {span} um is under the {fmt(self.natural_width)} um that the row needs")
 
     @property
     def name(self):
         source = "s" if self.common_source else "ss"
+        shared = "" if self.own_ring else f"_in{tag(self.span)}"
         return self._name or (f"sf_pair_{self.flavour}_{self.style}{source}_w{tag(self.w)}"
-                              f"_l{tag(self.l)}_f{self.fingers_per_device}")
+                              f"_l{tag(self.l)}_f{self.fingers_per_device}{shared}")
 
     @property
     def ports(self):
@@ -104,6 +121,13 @@ class DevicePair(Primitive):
 
     def strip_x(self, index):
         return snap((index - (len(self.sequence) - 1) / 2) * self.pitch)
+
+    @property
+    def natural_width(self):
+        """Inner width of a ring drawn at the diffusion-to-tap spacing from the end dummies."""
+        last = len(self.sequence) - 1
+        space = diff_tap_space(self.flavour)
+        return snap(self.strip_x(last) - self.strip_x(0) + 2 * (self.finger_a.half_width + space))
 
     def source_net(self, role):
         return "S" if self.common_source else "S" + role
@@ -135,6 +159,8 @@ class DevicePair(Primitive):
         tap_space = diff_tap_space(self.flavour)
         outer_left = self.strip_x(0) - self.finger_a.half_width - tap_space
         outer_right = self.strip_x(last) + self.finger_a.half_width + tap_space
+        if self.span is not None:
+            outer_left, outer_right = -self.span / 2, self.span / 2
         box = Rect(snap(outer_left), snap(gate_b - RING_CLEARANCE), snap(outer_right), snap(gate_a + RING_CLEARANCE))
         if not on_grid(box.height):
             box = Rect(box.x0, snap(box.y0 - 0.005), box.x1, box.y1)
@@ -143,9 +169,16 @@ class DevicePair(Primitive):
     def layout(self):
         cell = Layout(self.name)
         top_y, bottom_y, gate_a, gate_b, ring = self.geometry()
-        ring.draw(cell, shield=True)
+        if self.own_ring:
+            ring.draw(cell, shield=True)
+        else:
+            cell._extend(ring.box)
         left = snap(ring.centre.x0 - 0.115)
         right = snap(ring.centre.x1 + 0.115)
+        if not self.own_ring:
+            # lines stop where an own ring would stand; only the dummies' ties reach the span
+            reach = snap(self.natural_width / 2 + ring.tap / 2 + 0.115)
+            left, right = -reach, reach
 
         # FINGERS
         # The left dummy has its gate contact on top and the right one below, so that each
@@ -199,6 +232,8 @@ class DevicePair(Primitive):
             cell.pin("G" + role, "metal2", Rect(left, y - BUS_HALF, left + 0.36, y + BUS_HALF))
             cell.access("G" + role, "metal2", y, left, right)
         cell.access("B", "metal1", 0.0, ring.centre.x0, ring.centre.x1)
+        if not self.own_ring:
+            cell.pin("B", "metal1", Rect(ring.centre.x0, -STRIP_HALF, ring.centre.x0 + 0.4, STRIP_HALF))
         return cell
 
     def _line(self, cell, left, right, y):
