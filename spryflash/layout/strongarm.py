@@ -18,7 +18,8 @@ NESTED = "pair"
 NESTED_MARGIN = {"ptap": 0.4, "mvptap": 0.6, "nwell": 0.6}   # own ring's outer edge to the rows and shared ring
 RING_GAP = 0.8         # between the two shared rings
 GATE_GAP = 0.8         # between stacked gates
-COLUMN_GAP = 1.4       # between the A-side and B-side gates
+GATE_CLEARANCE = 0.5   # far ring's tie line to the lowest gates
+WELL_SPACE = 1.3       # far ring's well to the gates' wells (nwell.2a)
 RING_MARGIN = 0.6      # outermost track to the outer ring
 # Latch nets run in m3 columns over the stack, A side left of the centre line. N runs only
 # below the pair, under the ends of OA and OB, and meets the switch's own source straps.
@@ -177,16 +178,21 @@ class StrongArm(Composite):
             y = snap(ring.outer.y1 + RING_GAP + (ring.tap / 2 + 0.115 if ring.kind != "nwell" else 0.0))
 
         # GATES, A SIDE LEFT AND B SIDE MIRRORED ON THE RIGHT
-        gate = layouts[parts[GATE_ROWS[0][0]][0].name]
-        edge = max(COLUMN_GAP / 2 + gate.bbox.width, cell.bbox.x1)
-        for left_label, right_label in GATE_ROWS:
+        # They stand in a column on each side of the far ring, clear of its well, from just above
+        # the row whose line ties that ring to the supply; the first inverters come last, above
+        # the ring, so that their inputs reach the OA and OB columns without crossing a row.
+        far_ring = rings[-1][0]
+        tie_row = next(entry for entry in placed if entry[0] == rings[-1][2])
+        y = snap(tie_row[3].cy + GATE_CLEARANCE)
+        inner = far_ring.outer.x1 + WELL_SPACE
+        for left_label, right_label in reversed(GATE_ROWS):
             (left_part, _), (right_part, _) = parts[left_label], parts[right_label]
             if left_part.name != right_part.name:
                 raise ValueError(f"{left_label} and {right_label} must be the same cell to mirror")
             sub = layouts[left_part.name]
             origin = snap(y - sub.bbox.y0)
-            left_x = snap(-edge - sub.bbox.x0)
-            right_x = snap(edge + sub.bbox.x0)
+            left_x = snap(-inner - sub.bbox.x1)
+            right_x = -left_x
             cell.place(left_part.name, left_x, origin, sub.bbox)
             cell.place(right_part.name, right_x, origin, sub.bbox, orientation="h")
             placed.append((left_label, sub, [access.moved(left_x, origin) for access in sub.accesses],
@@ -194,6 +200,10 @@ class StrongArm(Composite):
             placed.append((right_label, sub, [access.mirrored().moved(right_x, origin) for access in sub.accesses],
                            sub.bbox.mirrored().moved(right_x, origin), "right"))
             y = snap(origin + sub.bbox.y1 + GATE_GAP)
+        first_inputs = [access.y for label, _, accesses, _, _ in placed if label == GATE_ROWS[0][0]
+                        for access in accesses if access.name == "A"]
+        if min(first_inputs) < far_ring.centre.y1 + 0.5:
+            raise ValueError(f"{self.name}: the first inverters' inputs would cross the far ring's shield")
 
         # ROUTING
         columns = {(self.clock if net == "CLOCK" else net): xs for net, xs in COLUMNS.items()}
