@@ -1,6 +1,7 @@
 from spryflash.primitives import DevicePair, LogicCell, MimArray
 from spryflash.sizing import strongarm as sizing
 
+from .bias import bias_layout
 from .comparator import matched_style
 from .composite import Composite
 
@@ -101,7 +102,7 @@ class BiasLine(Composite):
     """
 
     ports = BIAS_PORTS
-    drawn = False
+    drawn = True
 
     def __init__(self, bias=None, name=None):
         self.bias = bias or sizing.bias_design()
@@ -123,4 +124,5 @@ class BiasLine(Composite):
     def name(self):
         return self._name or "comparator_bias"
 
-    layout = StrongArm.layout
+    def layout(self):
+        return bias_layout(self)
