@@ -2,6 +2,7 @@ from spryflash.primitives import DevicePair, GuardRing, LogicCell, MimArray
 from spryflash.primitives.geometry import Layout, Rect, centred, snap
 from spryflash.sizing import strongarm as sizing
 
+from .bias import bias_layout
 from .comparator import _even, _tie_to_ring, matched_style
 from .composite import Composite
 from .router import ChannelRouter
@@ -309,7 +310,7 @@ class BiasLine(Composite):
     """
 
     ports = BIAS_PORTS
-    drawn = False
+    drawn = True
 
     def __init__(self, bias=None, name=None):
         self.bias = bias or sizing.bias_design()
@@ -331,4 +332,5 @@ class BiasLine(Composite):
     def name(self):
         return self._name or "comparator_bias"
 
-    layout = StrongArm.layout
+    def layout(self):
+        return bias_layout(self)
