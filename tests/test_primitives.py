@@ -81,11 +81,40 @@ def test_other_bad_parameters():
     lambda: DevicePair("nfet_01v8", 1.0, 0.15, 5, "cc"),
     lambda: DevicePair("nfet_03v3_nvt", 1.0, 1.0, 2),
     lambda: DevicePair("nokit_fet", 1.0, 0.15, 2),
+    lambda: DevicePair("nfet_01v8", 1.0, 0.15, 2, own_ring=False),
+    lambda: DevicePair("nfet_01v8", 1.0, 0.15, 2, own_ring=False, span=4.0),
 ])
 def test_bad_parameters_write_no_file(tmp_path, make):
     with pytest.raises(ParameterError):
         build.build([make()], tmp_path / "out")
     assert not (tmp_path / "out").exists()
+
+
+def test_a_shared_ring_row_needs_a_span_that_holds_it():
+    natural = DevicePair("nfet_01v8", 1.0, 0.15, 2).natural_width
+    assert natural == pytest.approx(DevicePair("nfet_01v8", 1.0, 0.15, 2).geometry()[-1].box.width)
+    with pytest.raises(ParameterError, match="needs the span"):
+        DevicePair("nfet_01v8", 1.0, 0.15, 2, own_ring=False)
+    with pytest.raises(ParameterError, match="only to a pair drawn without its own ring"):
+        DevicePair("nfet_01v8", 1.0, 0.15, 2, span=10.0)
+    with pytest.raises(ParameterError, match="under the"):
+        DevicePair("nfet_01v8", 1.0, 0.15, 2, own_ring=False, span=round(natural - 0.01, 2))
+    with pytest.raises(ParameterError, match="not on the 0.01 um grid"):
+        DevicePair("nfet_01v8", 1.0, 0.15, 2, own_ring=False, span=10.005)
+    row = DevicePair("nfet_01v8", 1.0, 0.15, 2, own_ring=False, span=round(natural, 2))
+    assert row.name.endswith("_in" + f"{natural:g}".replace(".", "p"))
+
+
+def test_a_shared_ring_row_draws_no_ring_and_ties_its_dummies_to_the_span():
+    row = DevicePair("pfet_01v8", 1.0, 0.3, 2, "id", common_source=True, own_ring=False, span=10.0)
+    drawn = row.layout()
+    assert not any(operation[0] == "tcl" and "guard_ring" in operation[1] for operation in drawn.operations)
+    ties = [rect for kind, layer, rect in drawn.operations if kind == "paint" and layer == "metal1"
+            and abs(rect.cy) < 1e-6 and rect.height < 0.3]
+    assert min(rect.x0 for rect in ties) == pytest.approx(-5.085) and max(rect.x1 for rect in ties) == pytest.approx(5.085)
+    lines = [access for access in drawn.accesses if access.name != "B"]
+    assert all(access.x1 < 5.0 - 1.0 for access in lines)
+    assert [pin.layer for pin in drawn.pins_named("B")] == ["metal1"]
 
 
 # VIEWS

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from spryflash.layout.strongarm import BiasLine, StrongArm
+from spryflash.primitives import DevicePair
 from spryflash.sizing import strongarm as sizing
 from spryflash.sizing.devices import Device
 from spryflash.sizing.kit import device_threshold_sigma
@@ -169,11 +170,40 @@ def test_bias_line_nets():
     assert line.ports == ("IBIAS", "BIASP", "VDD", "VSS")
 
 
-def test_cells_refuse_wrong_sizes_and_have_no_layout_yet():
+def test_cells_refuse_wrong_sizes_and_the_pfet_cell_has_no_layout():
     with pytest.raises(ValueError, match="sizes are for"):
         StrongArm("nfet_03v3_nvt", sizes=sizing.design("nfet_01v8_lvt"))
-    with pytest.raises(NotImplementedError):
-        StrongArm("nfet_01v8_lvt").layout()
+    with pytest.raises(NotImplementedError, match="only the nfet cells are drawn"):
+        StrongArm("pfet_01v8_lvt").layout()
+
+
+# LAYOUT
+@pytest.mark.parametrize("flavour", ["nfet_01v8_lvt", "nfet_03v3_nvt"])
+def test_rows_share_two_rings_and_the_input_pair_keeps_its_own(flavour):
+    cell = StrongArm(flavour)
+    pairs = {label: part for label, part, _ in cell.parts if isinstance(part, DevicePair)}
+    assert pairs["pair"].own_ring
+    rail = {pairs[label].span for label in ("source", "switch", "latchin")}
+    far = {pairs[label].span for label in ("latchout", "preint", "preout")}
+    assert len(rail) == 1 and len(far) == 1
+    assert not any(pairs[label].own_ring for label in pairs if label != "pair")
+    outer = pairs["pair"].geometry()[-1].outer
+    assert rail.pop() >= outer.width + 0.8
+    assert pairs["pair"].sequence.startswith("D") and pairs["pair"].sequence.endswith("D")
+
+
+@pytest.mark.parametrize("flavour", ["nfet_01v8_lvt", "nfet_03v3_nvt"])
+def test_every_port_is_pinned_on_metal3_and_the_cell_is_mirror_symmetric(flavour):
+    cell = StrongArm(flavour)
+    drawn = cell.layout()
+    assert sorted(pin.name for pin in drawn.pins) == sorted(cell.ports)
+    assert all(pin.layer == "metal3" for pin in drawn.pins)
+    placed = {(name, round(x, 3), round(y, 3), side) for kind, name, ((x, y), side) in
+              (operation for operation in drawn.operations if operation[0] == "place")}
+    for name, x, y, side in placed:
+        if side == "h":
+            assert (name, -x, y, "0") in placed
+    assert abs(drawn.bbox.x0 + drawn.bbox.x1) < 0.1
 
 
 @pytest.mark.xschem
