@@ -144,31 +144,48 @@ Notes
 Layout check
 ------------
 
-``make check-layout`` reads the GDS that Magic writes with KLayout and compares what it finds
-with each cell's schematic, for every cell of the sign-off configurations and every primitive
-placed in them. LVS drops shorted dummies and extraction cannot see a guard ring, so this is
-the only check of both.
+``make check-layout`` reads the GDS that Magic writes with KLayout and judges every placement
+of a primitive in every cell of the sign-off configurations, the cell itself included, against
+that primitive's schematic. Each placement is judged in the top cell's coordinates, so its
+ring must stand where the placement stands, and two placements of one cell are judged apart.
+LVS drops shorted dummies and extraction cannot see a guard ring, so this is the only check of
+both.
 
 .. list-table::
    :header-rows: 1
 
-   * - cells
+   * - placement
      - the check fails when
-   * - DevicePair (also inside mirrors and comparators)
+   * - DevicePair with its own ring (also inside mirrors, the bias line and the comparators)
      - the number of gates differs from the schematic's devices, a finger is missing from the
-       even pitch, one end has a finger pitch more room to the ring than the other (a missing
-       end dummy), or no closed tap ring of the right implant encloses the fingers
+       even pitch, one end has more than half a pitch more room to the ring than the other (a
+       missing end dummy), no closed tap ring of the right implant lies within the placement's
+       own box and encloses the fingers, or a pfet pair's ring is not filled with n-well
+   * - DevicePair drawn for a shared ring (its name ends in ``_in`` and the ring's span)
+     - the same finger rules, or no closed tap ring of the right implant in the top cell
+       encloses the fingers, or a pfet row's ring is not filled with n-well
    * - LadderArray
      - the number of resistor bodies differs from the schematic's, a body is missing from the
-       row, one end has more room to the ring than the other, or no closed p-tap ring encloses
-       the bodies
+       row, one end has more room to the ring than the other, or no closed p-tap ring of its
+       own encloses the bodies
    * - MimArray, PnpCentroid
      - the number of units differs from the schematic's, or a grid position is empty
    * - guard rings
-     - no closed ring of the right implant encloses the transistor
+     - no closed ring of the right implant of its own encloses the transistor, or an n-well
+       ring is not filled with n-well
 
-A missing or unreadable GDS, a missing schematic, and a GDS without diffusion or poly make
-the check fail. The [[fault]] dummy_removed of signoff/primitives.toml leaves the left end
-dummy out of the ladder's layout, and pair_dummy_removed of the quantizer's configuration
-leaves the right end dummy out of every nfet_01v8_lvt pair, the comparator's input pair among
-them. Both must make the check fail.
+The right implant is p-tap for every nfet, the thick-oxide native pair included, and n-tap for
+every pfet. Where rings are nested, the end dummies are judged against the innermost ring that
+encloses the fingers. The ends are named as they lie in the top cell, so a pair placed
+mirrored reports its cell's right dummy as the left one. The comparator's input pair stands
+inside the shared p-tap ring of the comparator, which does not stand in for its own ring,
+because that ring lies outside the pair's box.
+
+A missing or unreadable GDS, a GDS with more than one top cell, a missing schematic, and a GDS
+without diffusion or poly make the check fail. The [[fault]] dummy_removed of
+signoff/primitives.toml leaves the left end dummy out of the ladder's layout. In the quantizer's
+configuration, pair_dummy_removed leaves the right end dummy out of every nfet_01v8_lvt pair,
+the comparator's input pair among them, and ring_removed draws the input pairs of both
+comparators without their own ring. All three must make the check fail. The fault
+ring_spacing cuts a slot through the metal of the input pairs' own rings, which DRC must
+catch.

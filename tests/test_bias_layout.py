@@ -81,5 +81,5 @@ def test_built_cell_has_its_ports_and_passes_the_layout_rules(tmp_path):
     found = {text.split()[-1]: text.split()[1] for text in mag.splitlines() if text.startswith("rlabel ")}
     assert found == {net: "metal3" for net in line.ports}
     results = check.check_cell(line.name, tmp_path)
-    assert len(results) == 3
+    assert len(results) == 5
     assert all(result.passed for result in results), [result.failures for result in results]

@@ -22,6 +22,8 @@ NEEDED = (DIFF, POLY)    # a missing tap layer is a missing ring, reported as su
 
 CONFIGURATIONS = ("signoff/primitives.toml", "signoff/flash5.design.toml")
 PITCH_TOLERANCE = 0.02    # um
+SHARED_RING = re.compile(r"_in[0-9p]+$")    # a DevicePair drawn for a ring that its parent draws
+RING_NAMES = {PSDM: "p-tap", NSDM: "n-well"}
 
 
 class CheckError(RuntimeError):
@@ -85,65 +87,160 @@ def schematic_devices(path, cell):
     return devices
 
 
-def um(layout, value):
-    return value * layout.dbu
+# PLACEMENT
+class Surroundings:
+    """Merged shapes of the whole top cell, in its coordinates, read once for all its instances."""
+
+    def __init__(self, layout, top):
+        self.layout, self.top = layout, top
+        self._regions = {}
+
+    def region(self, layer):
+        if layer not in self._regions:
+            self._regions[layer] = region(self.layout, self.top, layer)
+        return self._regions[layer]
+
+    def taps(self, implant):
+        key = ("taps", implant)
+        if key not in self._regions:
+            self._regions[key] = self.region(TAP) & self.region(implant)
+        return self._regions[key]
+
+
+@dataclass
+class Instance:
+    """One placement of a cell, with the transformation from the cell into the top cell."""
+    name: str
+    cell: object
+    trans: object
+    surroundings: Surroundings
+
+    @property
+    def layout(self):
+        return self.surroundings.layout
+
+    @property
+    def box(self):
+        return self.cell.bbox().transformed(self.trans)
+
+    def region(self, layer):
+        """The instance's own shapes on a layer, in the top cell's coordinates."""
+        return region(self.layout, self.cell, layer).transformed(self.trans)
+
+    @property
+    def across_rows(self):
+        """Axis along the cell's rows in the top cell (0 for x), and the names of its two ends."""
+        if round(self.trans.angle) % 180 == 0:
+            return 0, ("left", "right")
+        return 1, ("bottom", "top")
+
+    def um(self, value):
+        return value * self.layout.dbu
+
+
+def placements(layout, top):
+    """The top cell itself, then every instance below it, each array element on its own."""
+    surroundings = Surroundings(layout, top)
+    found = [Instance(top.name, top, db.ICplxTrans(), surroundings)]
+
+    def walk(cell, trans):
+        for placed in cell.each_inst():
+            child = layout.cell(placed.cell_index)
+            for each in placed.cell_inst.each_cplx_trans():
+                position = trans * each
+                x, y = position.disp.x * layout.dbu, position.disp.y * layout.dbu
+                found.append(Instance(f"{top.name}/{child.name} at ({x:.3f}, {y:.3f})", child, position, surroundings))
+                walk(child, position)
+
+    walk(top, db.ICplxTrans())
+    return found
+
+
+# RINGS
+def ring_holes(taps):
+    """Holes of the closed rings in a tap region, as polygons, smallest first."""
+    holes = []
+    for polygon in taps.each_merged():
+        for hole in range(polygon.holes()):
+            holes.append(db.Polygon(list(polygon.each_point_hole(hole))))
+    return sorted(holes, key=lambda hole: hole.area())
+
+
+def enclosing(holes, boxes):
+    """The innermost hole that holds the centre of every box, or None."""
+    return next((hole for hole in holes if all(hole.inside(box.center()) for box in boxes)), None)
+
+
+def own_ring(instance, implant, boxes):
+    """Innermost closed ring of the implant that lies within the instance's own box and holds the boxes."""
+    return enclosing(ring_holes(instance.surroundings.taps(implant) & db.Region(instance.box)), boxes)
+
+
+def any_ring(instance, implant, boxes):
+    return enclosing(ring_holes(instance.surroundings.taps(implant)), boxes)
+
+
+def well_fills(instance, hole):
+    inside = db.Region(hole)
+    return (instance.surroundings.region(NWELL) & inside).area() >= inside.area()
 
 
 # RULES
-def check_row(result, layout, gates, expected, ring_hole):
+def check_ends(result, instance, positions, pitch, hole):
+    """Both end dummies: the first and last unit stand as far from the ring's sides as each other."""
+    axis, (low_name, high_name) = instance.across_rows
+    box = hole.bbox()
+    low = positions[0] - instance.um(box.left if axis == 0 else box.bottom)
+    high = instance.um(box.right if axis == 0 else box.top) - positions[-1]
+    if low > high + pitch / 2:
+        result.failures.append(f"the {low_name} end dummy is missing ({low:.3f} um to the ring against {high:.3f} um)")
+    elif high > low + pitch / 2:
+        result.failures.append(f"the {high_name} end dummy is missing ({high:.3f} um to the ring against {low:.3f} um)")
+
+
+def check_row(result, instance, boxes, expected, hole):
     """Fingers of one row: the expected count, at an even pitch, centred in the ring."""
-    boxes = sorted((box for box in (polygon.bbox() for polygon in gates.each())), key=lambda box: box.center().x)
-    if len(boxes) != expected:
-        result.failures.append(f"{len(boxes)} fingers where the schematic has {expected}")
-    if len(boxes) < 2:
+    axis, _ = instance.across_rows
+    centres = sorted(instance.um(box.center().x if axis == 0 else box.center().y) for box in boxes)
+    if len(centres) != expected:
+        result.failures.append(f"{len(centres)} fingers where the schematic has {expected}")
+    if len(centres) < 2:
         return
-    centres = [um(layout, box.center().x) for box in boxes]
     gaps = [right - left for left, right in zip(centres, centres[1:])]
     pitch = min(gaps)
     for index, gap in enumerate(gaps):
         if gap > pitch + PITCH_TOLERANCE:
-            result.failures.append(f"a finger is missing between x = {centres[index]:.3f} and {centres[index + 1]:.3f} um")
-    if ring_hole is None:
-        return
-    left = centres[0] - um(layout, ring_hole.left)
-    right = um(layout, ring_hole.right) - centres[-1]
-    if left > right + pitch / 2:
-        result.failures.append(f"the left end dummy is missing ({left:.3f} um to the ring against {right:.3f} um)")
-    elif right > left + pitch / 2:
-        result.failures.append(f"the right end dummy is missing ({right:.3f} um to the ring against {left:.3f} um)")
+            result.failures.append(f"a finger is missing between {'xy'[axis]} = {centres[index]:.3f} "
+                                   f"and {centres[index + 1]:.3f} um")
+    if hole is not None:
+        check_ends(result, instance, centres, pitch, hole)
 
 
-def ring_holes(layout, top, implant):
-    """Holes of the closed tap rings of one implant, as boxes."""
-    taps = region(layout, top, TAP) & region(layout, top, implant)
-    holes = []
-    for polygon in taps.each():
-        for hole in range(polygon.holes()):
-            points = list(polygon.each_point_hole(hole))
-            holes.append(db.Polygon(points).bbox())
-    return holes
-
-
-def check_pair(result, layout, top, devices):
-    require_layers(layout, result.cell)
-    gates = region(layout, top, POLY) & region(layout, top, DIFF)
+def check_pair(result, instance, devices):
+    require_layers(instance.layout, result.cell)
+    boxes = [polygon.bbox() for polygon in (instance.region(POLY) & instance.region(DIFF)).each()]
     models = {field for _, nets in devices for field in nets if field.startswith("sky130_fd_pr__")}
     if not models or not all("fet" in model for model in models):
         raise CheckError(f"{result.cell}: the schematic holds no transistor models")
     nfet = all("nfet" in model for model in models)
-    holes = ring_holes(layout, top, PSDM if nfet else NSDM)
+    implant = PSDM if nfet else NSDM
     dummies = sum(1 for name, _ in devices if name.upper().startswith("XDUMMY"))
     if dummies != 2:
         result.failures.append(f"the schematic lists {dummies} dummies, not one at each end")
-    enclosing = [hole for hole in holes if all(hole.contains(box.center()) for box in
-                                                (polygon.bbox() for polygon in gates.each()))]
-    if not enclosing:
-        result.failures.append(f"no closed {'p-tap' if nfet else 'n-well'} ring encloses the fingers")
-    elif not nfet:
-        wells = region(layout, top, NWELL)
-        if not (wells & db.Region(enclosing[0])).area() >= db.Region(enclosing[0]).area():
-            result.failures.append("the n-well does not fill the ring")
-    check_row(result, layout, gates, len(devices), enclosing[0] if enclosing else None)
+    hole = None
+    if not boxes:
+        result.failures.append("no fingers drawn")
+    elif SHARED_RING.search(instance.cell.name):
+        hole = any_ring(instance, implant, boxes)
+        if hole is None:
+            result.failures.append(f"no closed {RING_NAMES[implant]} ring encloses the fingers")
+    else:
+        hole = own_ring(instance, implant, boxes)
+        if hole is None:
+            result.failures.append(f"no closed {RING_NAMES[implant]} ring of its own encloses the fingers")
+    if hole is not None and not nfet and not well_fills(instance, hole):
+        result.failures.append("the n-well does not fill the ring")
+    check_row(result, instance, boxes, len(devices), hole)
 
 
 def unique_positions(values, tolerance):
@@ -154,17 +251,17 @@ def unique_positions(values, tolerance):
     return positions
 
 
-def check_array(result, layout, top, devices, marker, implant=None):
+def check_array(result, instance, devices, marker, implant=None):
     """Units of an array, its dummies among them: the schematic's count, on a full grid."""
-    if layout.find_layer(*marker) is None:
+    if instance.layout.find_layer(*marker) is None:
         raise CheckError(f"{result.cell}: the GDS has no layer {marker[0]}/{marker[1]}")
-    bodies = [polygon.bbox() for polygon in region(layout, top, marker).each()]
+    bodies = [polygon.bbox() for polygon in instance.region(marker).each()]
     if len(bodies) != len(devices):
         result.failures.append(f"{len(bodies)} units where the schematic has {len(devices)}")
     dummies = sum(1 for name, _ in devices if name.upper().startswith("XDUMMY"))
     if not bodies:
         return
-    centres = [(um(layout, box.center().x), um(layout, box.center().y)) for box in bodies]
+    centres = [(instance.um(box.center().x), instance.um(box.center().y)) for box in bodies]
     xs = unique_positions([x for x, _ in centres], PITCH_TOLERANCE)
     ys = unique_positions([y for _, y in centres], PITCH_TOLERANCE)
     taken = {(min(range(len(xs)), key=lambda index: abs(xs[index] - x)),
@@ -179,40 +276,40 @@ def check_array(result, layout, top, devices, marker, implant=None):
             result.failures.append(f"a {label} of units is missing at {positions[gaps.index(max(gaps))]:.3f} um")
     if implant is None:
         return
-    holes = [hole for hole in ring_holes(layout, top, implant)
-             if all(hole.contains(box.center()) for box in bodies)]
-    if not holes:
-        result.failures.append("no closed p-tap ring encloses the units")
+    hole = own_ring(instance, implant, bodies)
+    if hole is None:
+        result.failures.append(f"no closed {RING_NAMES[implant]} ring of its own encloses the units")
         return
-    pitch = min((right - left for left, right in zip(xs, xs[1:])), default=0.0)
-    left = xs[0] - um(layout, holes[0].left)
-    right = um(layout, holes[0].right) - xs[-1]
-    if dummies and left > right + pitch / 2:
-        result.failures.append(f"the left end dummy is missing ({left:.3f} um to the ring against {right:.3f} um)")
-    elif dummies and right > left + pitch / 2:
-        result.failures.append(f"the right end dummy is missing ({right:.3f} um to the ring against {left:.3f} um)")
+    axis, _ = instance.across_rows
+    positions = xs if axis == 0 else ys
+    pitch = min((right - left for left, right in zip(positions, positions[1:])), default=0.0)
+    if dummies:
+        check_ends(result, instance, positions, pitch, hole)
 
 
-def check_ladder(result, layout, top, devices):
-    check_array(result, layout, top, devices, RESISTOR, PSDM)
+def check_ladder(result, instance, devices):
+    check_array(result, instance, devices, RESISTOR, PSDM)
 
 
-def check_mim(result, layout, top, devices):
-    check_array(result, layout, top, devices, CAPM)
+def check_mim(result, instance, devices):
+    check_array(result, instance, devices, CAPM)
 
 
-def check_pnp(result, layout, top, devices):
-    check_array(result, layout, top, devices, PNP)
+def check_pnp(result, instance, devices):
+    check_array(result, instance, devices, PNP)
 
 
-def check_ringed(result, layout, top, devices):
-    require_layers(layout, result.cell)
-    gates = [polygon.bbox() for polygon in (region(layout, top, POLY) & region(layout, top, DIFF)).each()]
-    if len(gates) != len(devices):
-        result.failures.append(f"{len(gates)} transistors where the schematic has {len(devices)}")
-    implant = PSDM if result.cell.split("/")[-1].startswith("sf_ring_ptap") else NSDM
-    if not any(all(hole.contains(box.center()) for box in gates) for hole in ring_holes(layout, top, implant)):
-        result.failures.append("no closed tap ring encloses the transistor")
+def check_ringed(result, instance, devices):
+    require_layers(instance.layout, result.cell)
+    boxes = [polygon.bbox() for polygon in (instance.region(POLY) & instance.region(DIFF)).each()]
+    if len(boxes) != len(devices):
+        result.failures.append(f"{len(boxes)} transistors where the schematic has {len(devices)}")
+    implant = PSDM if instance.cell.name.startswith("sf_ring_ptap") else NSDM
+    hole = own_ring(instance, implant, boxes) if boxes else None
+    if hole is None:
+        result.failures.append("no closed tap ring of its own encloses the transistor")
+    elif implant == NSDM and not well_fills(instance, hole):
+        result.failures.append("the n-well does not fill the ring")
 
 
 RULES = {
@@ -229,23 +326,25 @@ def rule_for(name):
 
 
 def check_cell(cell, build):
-    """The cell and every primitive placed in it, each against its own schematic."""
-    results = []
+    """Every placement of a primitive in the cell, the cell itself included, each in the top cell's coordinates."""
     try:
         layout, top = read_layout(Path(build) / "gds" / f"{cell}.gds")
         if top.name != cell:
             raise CheckError(f"the GDS top cell is {top.name}, not {cell}")
     except CheckError as error:
         return [Result(cell, failures=[str(error)])]
-    members = [top] + [layout.cell(index) for index in top.called_cells()]
-    for member in sorted(members, key=lambda item: (item is not top, item.name)):
-        rule = rule_for(member.name)
+    results = []
+    schematics = {}
+    for instance in placements(layout, top):
+        rule = rule_for(instance.cell.name)
         if rule is None:
             continue
-        result = Result(member.name if member is top else f"{cell}/{member.name}")
+        result = Result(instance.name)
+        name = instance.cell.name
         try:
-            rule(result, layout, member, schematic_devices(Path(build) / "spice" / f"{member.name}.spice",
-                                                           member.name))
+            if name not in schematics:
+                schematics[name] = schematic_devices(Path(build) / "spice" / f"{name}.spice", name)
+            rule(result, instance, schematics[name])
         except CheckError as error:
             result.failures.append(str(error))
         results.append(result)
@@ -288,7 +387,7 @@ def main(argv=None):
             print(f"note  {result.cell}: {'; '.join(result.notes)}")
         else:
             print(f"PASS  {result.cell}")
-    print(f"check-layout: {failed} of {len(results)} cells failed")
+    print(f"check-layout: {failed} of {len(results)} instances failed")
     return 1 if failed else 0
 
 
