@@ -84,3 +84,21 @@ def test_mirrored_spans_are_made_equal():
     router.tracks(layout, mirrored=[(("left", "A"), ("right", "B"))])
     left, right = router.track_rect("left", "A"), router.track_rect("right", "B")
     assert (left.y0, left.y1) == (right.y0, right.y1) == (0.7, 6.3)
+
+
+def test_nets_may_share_a_track_on_stretches_that_do_not_meet():
+    core = Rect(-2, -5, 2, 5)
+    router = ChannelRouter([("A", "B")], ["C"], core)
+    assert router.track_x[("left", "A")] == router.track_x[("left", "B")]
+    layout = Layout("top")
+    router.connect(layout, Access("P", "metal2", -4.0, -2.0, 2.0), "A", "left")
+    router.connect(layout, Access("Q", "metal2", -3.1, -2.0, 2.0), "B", "left")
+    router.tracks(layout)
+
+    crowded = ChannelRouter([("A", "B")], ["C"], core)
+    crowded.connect(layout, Access("P", "metal2", -4.0, -2.0, 2.0), "A", "left")
+    crowded.connect(layout, Access("Q", "metal2", -3.2, -2.0, 2.0), "B", "left")
+    with pytest.raises(RoutingError, match="meet on their shared track"):
+        crowded.tracks(layout)
+    with pytest.raises(RoutingError, match="twice on the left"):
+        ChannelRouter([("A", "B"), "A"], ["C"], core)

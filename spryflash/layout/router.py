@@ -7,6 +7,7 @@ TRACK_PITCH = 0.8
 TRACK_START = 0.8      # core edge to the first track
 LINE_HALF = 0.18
 LINE_GAP = 0.14
+M3_GAP = 0.3
 SIDES = ("left", "right")
 
 
@@ -37,27 +38,34 @@ class ChannelRouter:
     columns over the core for the nets that must stay short.
 
     Each side has its own list of nets, inner track first; a net on both lists has a
-    track on each side. A stub runs from the end of a cell's line to its track and must
+    track on each side. An entry may be a tuple of nets that share one track, each on its
+    own stretch of it, which must not meet. A stub runs from the end of a cell's line to its track and must
     cross no other cell, so every port must be a conductor that runs across its cell. A
     column net meets each line that passes under one of its columns with a via, and other
     lines with a stub to the nearest column.
     """
 
     def __init__(self, left_nets, right_nets, core, obstacles=(), columns=None):
-        for side, nets in zip(SIDES, (left_nets, right_nets)):
-            repeated = {net for net in nets if list(nets).count(net) > 1}
+        lanes = {side: [entry if isinstance(entry, tuple) else (entry,) for entry in nets]
+                 for side, nets in zip(SIDES, (left_nets, right_nets))}
+        for side, entries in lanes.items():
+            nets = [net for entry in entries for net in entry]
+            repeated = {net for net in nets if nets.count(net) > 1}
             if repeated:
                 raise RoutingError(f"nets twice on the {side}: {', '.join(sorted(repeated))}")
         self.core = core
         self.obstacles = list(obstacles)
         self.track_x = {}
-        for index, net in enumerate(left_nets):
-            self.track_x[("left", net)] = snap(core.x0 - TRACK_START - index * TRACK_PITCH)
-        for index, net in enumerate(right_nets):
-            self.track_x[("right", net)] = snap(core.x1 + TRACK_START + index * TRACK_PITCH)
+        self.shared = [[(side, net) for net in entry] for side, entries in lanes.items()
+                       for entry in entries if len(entry) > 1]
+        for side, entries in lanes.items():
+            for index, entry in enumerate(entries):
+                edge, sense = (core.x0, -1) if side == "left" else (core.x1, 1)
+                for net in entry:
+                    self.track_x[(side, net)] = snap(edge + sense * (TRACK_START + index * TRACK_PITCH))
         self.columns = {net: sorted(xs) for net, xs in (columns or {}).items()}
         for net in self.columns:
-            if net in left_nets or net in right_nets:
+            if any((side, net) in self.track_x for side in SIDES):
                 raise RoutingError(f"net {net} has both a column and a track")
         self.stubs = []
         self.spans = {}
@@ -161,6 +169,12 @@ class ChannelRouter:
                 high = max(self.spans[key][1] for key in keys)
                 for key in keys:
                     self.spans[key] = (low, high)
+        for keys in self.shared:
+            stretches = sorted(((self.track_rect(*key), key[1]) for key in keys if key in self.spans),
+                               key=lambda stretch: stretch[0].y0)
+            for (lower, lower_net), (upper, upper_net) in zip(stretches, stretches[1:]):
+                if upper.y0 - lower.y1 < M3_GAP:
+                    raise RoutingError(f"{lower_net} and {upper_net} meet on their shared track")
         for key in self.spans:
             layout.paint("metal3", self.track_rect(*key))
 

@@ -28,8 +28,10 @@ COLUMNS = {"OA": [-2.4], "XA": [-1.6], "CLOCK": [-0.8, 0.8], "TAIL": [0.0], "XB"
            "N": [-2.1, 2.1]}
 MIRRORED_COLUMNS = (("OA", -2.4, "OB", 2.4), ("XA", -1.6, "XB", 1.6), ("CLOCK", -0.8, "CLOCK", 0.8),
                     ("N", -2.1, "N", 2.1))
-LEFT = ("VIN", "BIAS", "OAI", "SA", "T", "TB", "VDD", "VSS")
-RIGHT = ("VREF", "BIAS", "OBI", "SB", "TB", "T", "VDD", "VSS")
+# VIN and BIAS reach only the pair and the source, below the gates, so they share tracks
+# with the gates' own nets.
+LEFT = (("VIN", "OAI"), ("BIAS", "SA"), "T", "TB", "VDD", "VSS")
+RIGHT = (("VREF", "OBI"), ("BIAS", "SB"), "TB", "T", "VDD", "VSS")
 GATE_ROWS = (("bufa1", "bufb1"), ("bufa2", "bufb2"), ("nandt", "nandtb"))
 BRIDGED = ("T", "TB")
 
@@ -247,7 +249,7 @@ class StrongArm(Composite):
         for net in BRIDGED:
             router.bridge(cell, net, bridge_y)
             bridge_y = snap(bridge_y + 0.6)
-        mirrored = [(("left", left), ("right", right)) for left, right in zip(LEFT, RIGHT)]
+        mirrored = [(("left", left), ("right", right)) for left, right in zip(_flat(LEFT), _flat(RIGHT))]
         mirrored += [(("column", left, left_x), ("column", right, right_x))
                      for left, left_x, right, right_x in mirrored_columns]
         router.tracks(cell, mirrored=mirrored)
@@ -291,6 +293,10 @@ class StrongArm(Composite):
     @property
     def _far(self):
         return "VDD" if self.polarity == "n" else "VSS"
+
+
+def _flat(entries):
+    return [net for entry in entries for net in (entry if isinstance(entry, tuple) else (entry,))]
 
 
 def _reach_ring(cell, access, part):
