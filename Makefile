@@ -5,9 +5,9 @@ BUILD ?= build
 JOBS ?= $(shell nproc)
 CONFIGS = signoff/primitives.toml signoff/flash5.toml
 
-COMPARATORS = comparator_narrow comparator_wide
-CURRENT_TAIL = comparator_lvt comparator_native comparator_plvt comparator_bias
-NETLISTS = $(COMPARATORS:%=$(BUILD)/spice/%.spice) $(CURRENT_TAIL:%=$(BUILD)/spice/%.spice)
+COMPARATORS = comparator_lvt comparator_native comparator_bias
+SCHEMATICS = $(COMPARATORS) comparator_plvt comparator_narrow comparator_wide
+NETLISTS = $(COMPARATORS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all layout primitives comparator netlists schematics check-layout signoff corners mc test clean
 
@@ -43,7 +43,7 @@ $(BUILD)/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*
 schematics: layout
 	mkdir -p xschem/symbols
 	cp $(BUILD)/xschem/sf_*.sym xschem/symbols/
-	cp $(COMPARATORS:%=$(BUILD)/xschem/%.sch) $(CURRENT_TAIL:%=$(BUILD)/xschem/%.sch) xschem/
+	cp $(SCHEMATICS:%=$(BUILD)/xschem/%.sch) xschem/
 
 # SIGN-OFF
 signoff: all

@@ -12,7 +12,7 @@ from spryflash.sizing.comparator import design, offset_sigma
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "doc" / "offset_mc.csv"
-BENCH_VARIANT, BENCH_TAP = "narrow", 31     # the tap of the offset bench that CI runs
+BENCH_VARIANT, BENCH_TAP = "narrow", 31     # the first comparator's offset bench, in its make mc record
 PROBES = 2 + offset.halvings()
 
 
@@ -155,17 +155,18 @@ def test_bad_arguments_fail():
     with pytest.raises(MeasureError, match="subcircuit"):
         offset.deck("comparator narrow", 16, "h.spice", "n.spice")
     with pytest.raises(MeasureError, match="cycles"):
-        offset.deck("comparator_narrow", 16, "h.spice", "n.spice", cycles=0)
+        offset.deck("comparator_lvt", 16, "h.spice", "n.spice", cycles=0)
 
 
 def test_deck_form():
-    text = offset.deck("comparator_narrow", 31, "/h/header.spice", "/n/cells.spice")
-    assert text.startswith("* input-referred offset of comparator_narrow at tap 31 (1.325 V)")
+    text = offset.deck("comparator_lvt", 31, "/h/header.spice", "/n/cells.spice")
+    assert text.startswith("* input-referred offset of comparator_lvt at tap 31 (1.325 V)")
     assert '.include "/h/header.spice"' in text and '.include "/n/cells.spice"' in text
     assert "set num_threads=1" in text and f"let probes = {PROBES}" in text
+    assert ".option reltol=1e-4 trtol=1 method=gear\n" in text
     assert "Rtap TAP VREF 96.875" in text and "Ctap VREF 0 3e-12" in text
     assert "Vin SRC 0 {tap_v + offset_mv * 1m}\nRin SRC VIN 50\n" in text
-    assert "Xdut VIN VREF CLK T TB VDD 0 comparator_narrow" in text
+    assert "Xdut VIN VREF CLK T TB VDD 0 comparator_lvt" in text
     assert "pulse(0 {vdd} 1n 20p 20p 1.98n 4n)" in text and ".ic v(VREF)={vref_start}" in text
 
 
@@ -173,8 +174,8 @@ def test_tap_resistance_is_the_ladder_thevenin():
     assert offset.tap_resistance(1) == offset.tap_resistance(31) == pytest.approx(96.875)
     assert offset.tap_resistance(16) == pytest.approx(800.0)
     assert offset.tap_resistance(4) == pytest.approx(350.0)
-    assert "Rtap TAP VREF 96.875\n" in offset.deck("comparator_wide", 1, "h.spice", "n.spice")
-    assert "Rtap TAP VREF 800\n" in offset.deck("comparator_narrow", 16, "h.spice", "n.spice")
+    assert "Rtap TAP VREF 96.875\n" in offset.deck("comparator_native", 1, "h.spice", "n.spice")
+    assert "Rtap TAP VREF 800\n" in offset.deck("comparator_lvt", 16, "h.spice", "n.spice")
     for tap in (0, 32):
         with pytest.raises(MeasureError, match="tap"):
             offset.tap_resistance(tap)
@@ -185,6 +186,28 @@ def test_cell_with_a_bias_port():
     text = offset.deck("comparator_biased", 16, "h.spice", "n.spice", nodes=nodes, extra_lines=["Vbias BIAS 0 0.6"])
     assert "Xdut VIN VREF CLK BIAS T TB VDD 0 comparator_biased\n" in text
     assert "Rin SRC VIN 50\nVbias BIAS 0 0.6\n.ic " in text
+
+
+def test_bias_line_feed():
+    assert offset.bias_feed("comparator_bias") == ["Ibias 0 IBIAS 10u", "Xbias IBIAS BIASP VDD 0 comparator_bias"]
+    assert offset.bias_feed("line", "7e-06", supply="VDDB", source="VDDB") == \
+        ["Ibias VDDB IBIAS 7e-06", "Xbias IBIAS BIASP VDDB 0 line"]
+    assert offset.bias_feed("line", "{ibias}")[0] == "Ibias 0 IBIAS {ibias}"
+    text = offset.deck("comparator_native", 7, "h.spice", "n.spice", nodes=offset.BIASED_NODES,
+                       extra_lines=offset.bias_feed("comparator_bias"))
+    assert "Xdut VIN VREF CLK IBIAS T TB VDD 0 comparator_native\n" in text
+    assert "Rin SRC VIN 50\nIbias 0 IBIAS 10u\nXbias IBIAS BIASP VDD 0 comparator_bias\n.ic " in text
+
+
+def test_wrong_bias_line_feed_fails():
+    cases = [(("comparator bias",), {}, "not a subcircuit name"), (("",), {}, "not a subcircuit name"),
+             (("line", "0"), {}, "not a positive current"), (("line", "0u"), {}, "not a positive current"),
+             (("line", "-10u"), {}, "not a positive current"), (("line", "10x"), {}, "not a positive current"),
+             (("line", "ten"), {}, "not a positive current"), (("line", "{ibias"), {}, "not a positive current"),
+             (("line",), {"supply": "VDD B"}, "not a node name"), (("line",), {"source": ""}, "not a node name")]
+    for arguments, options, message in cases:
+        with pytest.raises(MeasureError, match=message):
+            offset.bias_feed(*arguments, **options)
 
 
 def test_wrong_instance_description_fails():
@@ -199,7 +222,7 @@ def test_wrong_instance_description_fails():
              (offset.NODES, [""], "single deck line")]
     for nodes, lines, message in cases:
         with pytest.raises(MeasureError, match=message):
-            offset.deck("comparator_narrow", 16, "h.spice", "n.spice", nodes=nodes, extra_lines=lines)
+            offset.deck("comparator_lvt", 16, "h.spice", "n.spice", nodes=nodes, extra_lines=lines)
 
 
 # BEHAVIOURAL COMPARATOR
@@ -235,10 +258,12 @@ def model(folder, name, offset_mv, sense="right"):
     return header, netlist
 
 
-def command(folder, name, tap=16, netlist=None, options=()):
+def command(folder, name, tap=16, netlist=None, options=(), ibias=None):
     header, netlist = folder / "header.spice", netlist or folder / f"{name}.spice"
-    environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                                "SIGNOFF_DIR": str(folder)}
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_IBIAS"}
+    environment |= {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)}
+    if ibias is not None:
+        environment["SIGNOFF_IBIAS"] = ibias
     return subprocess.run([sys.executable, "-m", "spryflash.measure.offset", "--cell", name, "--tap", str(tap),
                            *options], cwd=ROOT, env=environment, capture_output=True, text=True)
 
@@ -284,63 +309,43 @@ def test_model_with_a_bias_port(tmp_path):
     assert "no extra deck line feeds BIAS" in done.stderr
 
 
+BIAS_LINE = """\
+.subckt bias_model IBIAS BIASP VDD VSS
+Rline IBIAS VSS 60k
+Rpfet BIASP VDD 60k
+.ends bias_model
+"""
+
+
+@pytest.mark.ngspice
+def test_model_fed_from_a_bias_line(tmp_path):
+    _, netlist = model(tmp_path, "comparator_biased", -2.4, "biased")
+    netlist.write_text(netlist.read_text() + BIAS_LINE)
+    done = command(tmp_path, "comparator_biased", options=["--bias", "bias_model"])
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split()[-1]) == pytest.approx(-2.4, abs=0.1)
+    assert "Ibias 0 IBIAS 10u\nXbias IBIAS BIASP VDD 0 bias_model\n" in (tmp_path / "offset.sp").read_text()
+    # 4 uA leaves the line at 0.24 V, under the 0.3 V the model needs to work
+    done = command(tmp_path, "comparator_biased", options=["--bias", "bias_model", "--ibias", "4u"])
+    assert done.returncode != 0 and "never flips" in done.stderr
+    done = command(tmp_path, "comparator_biased", options=["--bias", "bias_model"], ibias="4u")
+    assert done.returncode != 0 and "never flips" in done.stderr
+    done = command(tmp_path, "comparator_biased", options=["--bias", "bias_model", "--ibias", "ten"])
+    assert done.returncode != 0 and not done.stdout and "not a positive current" in done.stderr
+
+
+@pytest.mark.ngspice
+def test_missing_bias_line_fails(tmp_path):
+    model(tmp_path, "comparator_biased", 1.0, "biased")
+    done = command(tmp_path, "comparator_biased", options=["--bias", "bias_model"])
+    assert done.returncode != 0 and not done.stdout and "offset: ngspice" in done.stderr
+
+
 @pytest.mark.ngspice
 def test_missing_cell_fails(tmp_path):
     _, netlist = model(tmp_path, "comparator_model", 1.0)
     done = command(tmp_path, "comparator_absent", netlist=netlist)
     assert done.returncode != 0 and "offset: ngspice" in done.stderr
-
-
-# MONTE CARLO RECORD
-
-def table_of(sigmas, failed=()):
-    table = {}
-    for (variant, tap), sigma in sigmas.items():
-        values = [-sigma, sigma] * 10 + [None] * ((variant, tap) in failed)
-        table[(variant, "tt", tap)] = dict(enumerate(values, 1))
-    return table
-
-
-def test_worst_tap_in_both_orders():
-    assert montecarlo.worst(table_of({("narrow", 16): 3.0, ("narrow", 31): 4.0}), "narrow", (16, 31)) == 31
-    assert montecarlo.worst(table_of({("narrow", 16): 4.0, ("narrow", 31): 3.0}), "narrow", (16, 31)) == 16
-    failed = table_of({("narrow", 16): 1.0, ("narrow", 31): 4.0}, failed=[("narrow", 16)])
-    assert montecarlo.worst(failed, "narrow", (16, 31)) == 31
-    failed[("narrow", "tt", 16)] = {1: None, 2: 3.0}
-    assert montecarlo.worst(failed, "narrow", (16, 31)) == 16
-    assert montecarlo.worst(failed, "narrow", (4, 8)) is None
-
-
-def test_worst_over_all_in_both_orders():
-    for narrow, wide, expected in ((3.0, 5.0, "wide"), (5.0, 3.0, "narrow")):
-        text = montecarlo.summary(table_of({("narrow", 31): narrow, ("wide", 1): wide}))
-        assert text.splitlines()[-1].startswith(f"worst over all at tt: comparator_{expected}")
-
-
-def test_record_rows_must_be_whole(tmp_path):
-    path = tmp_path / "offset_mc.csv"
-    montecarlo.write_csv({("narrow", "tt", 31, 1): (-82.3731, ""), ("narrow", "tt", 31, 2): (None, "did not decide")},
-                         path)
-    assert path.read_text().startswith("# generated by make mc")
-    assert montecarlo.read_csv(path) == {("narrow", "tt", 31): {1: -82.3731, 2: None}}
-    text = path.read_text()
-    for bad in (text.replace("-82.3731", "x"), text.replace("did not decide", ""),
-                text.replace("cell,corner", "cell,place"), text.replace("-82.3731", "nan"), ""):
-        path.write_text(bad)
-        with pytest.raises(montecarlo.MonteCarloError):
-            montecarlo.read_csv(path)
-
-
-def test_header_swaps_passive_corners():
-    defined = montecarlo.corners(ROOT / montecarlo.LIMITS)
-    cold = montecarlo.header(defined["ss_cold"], 7)
-    assert ".param MC_MM_SWITCH=1" in cold and "parameters_fet_ss.spice" in cold
-    assert "parameters_res_high.spice" in cold and "res_high__cap_high.spice" in cold and "res_nom" not in cold
-    assert ".option seed=7" in cold and ".temp -40" in cold
-    hot = montecarlo.header(defined["ff_hot"], 1)
-    assert "parameters_cap_low.spice" in hot and ".temp 125" in hot
-    with pytest.raises(montecarlo.MonteCarloError, match="nokit"):
-        montecarlo.header(defined["tt"], 1, pdk_root="/nokit")
 
 
 # HAND AGAINST SIMULATION

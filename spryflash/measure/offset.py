@@ -17,6 +17,8 @@ SEGMENT_RESISTANCE = 100.0  # Ohm, between adjacent taps
 TAP_CAPACITANCE = 3e-12     # F
 INPUT_RESISTANCE = 50.0     # Ohm, the largest VIN source the quantizer accepts
 NODES = ("VIN", "VREF", "CLK", "T", "TB", "VDD", "0")
+BIASED_NODES = ("VIN", "VREF", "CLK", "IBIAS", "T", "TB", "VDD", "0")   # a BIAS port on the bias line's IBIAS
+IBIAS = "10u"               # A into the bias line
 
 # SEARCH
 # The bracket is the widest round span that keeps VIN inside the supply at tap 31 (1.725 V).
@@ -31,6 +33,11 @@ CYCLES = 4                  # clock cycles a probe
 STEP = 10e-12               # s, transient print step
 MAX_STEP = 100e-12          # s
 SPICE_OPTIONS = "reltol=1e-4 trtol=1"
+# The search integrates with Gear, because with the trapezoidal rule and signoff's start-up file
+# 5 of 160 searches of the current-tail cells at tt stalled at the end of a falling clock edge
+# and one stopped with a time step too small. Gear moved the other trip points by at most one
+# step of the search (0.1 mV).
+SEARCH_OPTIONS = f"{SPICE_OPTIONS} method=gear"
 HIGH = 0.9                  # of VDD, a settled 1
 LOW = 0.1                   # of VDD, a settled 0
 FELL = 0.5                  # of VDD, an SR input that set the latch
@@ -39,6 +46,7 @@ FELL = 0.5                  # of VDD, an SR input that set the latch
 METASTABLE = 1.0            # mV
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CURRENT = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?[munpf]?", re.I)
 PROBE = re.compile(rf"probe (\d+) ({NUMBER}) ([01])" + rf" ({NUMBER})" * 6)
 FAILURE = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                      r"no such (?:command|vector)|Undefined parameter|Unable to open input file", re.M)
@@ -167,6 +175,24 @@ def instance(nodes=NODES, extra_lines=()):
     return " ".join(nodes)
 
 
+def bias_feed(cell, ibias=IBIAS, supply="VDD", source="0"):
+    """Deck lines that drive ibias from source into the IBIAS port of one bias line cell.
+
+    The cell's ports are IBIAS BIASP VDD VSS, and IBIAS is the line that an nfet comparator's
+    BIAS port takes. ibias is a positive SPICE value (10u) or a brace expression ({ibias}).
+    """
+    if not isinstance(cell, str) or not re.fullmatch(r"[A-Za-z_]\w*", cell):
+        raise MeasureError(f"{cell!r} is not a subcircuit name")
+    text = str(ibias).strip()
+    if not (CURRENT.fullmatch(text) and float(re.sub(r"[munpf]$", "", text, flags=re.I)) > 0
+            or re.fullmatch(r"\{\w+\}", text)):
+        raise MeasureError(f"{ibias!r} is not a positive current")
+    for node in (supply, source):
+        if not isinstance(node, str) or not re.fullmatch(r"\w+", node):
+            raise MeasureError(f"{node!r} is not a node name")
+    return [f"Ibias {source} IBIAS {text}", f"Xbias IBIAS BIASP {supply} 0 {cell}"]
+
+
 def halvings(span=SPAN, resolution=RESOLUTION):
     """Halvings that bring a bracket of +-span within the resolution."""
     if not span > 0 or not resolution > 0:
@@ -185,7 +211,7 @@ def deck(cell, tap, header, netlist, span=SPAN, resolution=RESOLUTION, cycles=CY
     # probe can take up the tap's ripple where this one left it.
     stop = cycles * PERIOD
     return DECK.format(
-        cell=cell, tap=tap, tap_v=tap_voltage(tap), header=header, netlist=netlist, options=SPICE_OPTIONS,
+        cell=cell, tap=tap, tap_v=tap_voltage(tap), header=header, netlist=netlist, options=SEARCH_OPTIONS,
         first_ns=FIRST_EDGE * 1e9, period_ns=PERIOD * 1e9, tap_resistance=tap_resistance(tap),
         tap_capacitance=TAP_CAPACITANCE, input_resistance=INPUT_RESISTANCE, nodes=instance(nodes, extra_lines),
         extra="".join(line + "\n" for line in extra_lines), low=-span, high=span,
@@ -309,15 +335,18 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--span", type=float, default=SPAN, help="mV each side of the tap")
     parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--nodes", nargs="+", default=list(NODES), help="the instance's nodes in port order")
+    parser.add_argument("--nodes", nargs="+", help="the instance's nodes in port order")
     parser.add_argument("--line", action="append", default=[], help="an extra deck line, such as a bias source")
+    parser.add_argument("--bias", metavar="CELL", help="feed the BIAS port from one instance of this bias line")
+    parser.add_argument("--ibias", default=os.environ.get("SIGNOFF_IBIAS", IBIAS), help="current into the bias line")
     arguments = parser.parse_args(argv)
     if not arguments.header or not arguments.netlist:
         parser.error("give --header and --netlist, or run under signoff")
+    nodes = arguments.nodes or list(BIASED_NODES if arguments.bias else NODES)
     try:
+        lines = [*arguments.line, *(bias_feed(arguments.bias, arguments.ibias) if arguments.bias else [])]
         trip = measure(arguments.cell, arguments.tap, arguments.header, arguments.netlist, arguments.dir,
-                       span=arguments.span, cycles=arguments.cycles, nodes=arguments.nodes,
-                       extra_lines=arguments.line)
+                       span=arguments.span, cycles=arguments.cycles, nodes=nodes, extra_lines=lines)
     except MeasureError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

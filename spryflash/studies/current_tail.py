@@ -125,8 +125,7 @@ def bias_lines(candidate, ibias, supply="VDD"):
     """Deck lines that feed the candidate's BIAS node, and the node's name."""
     if candidate.flavour is None:
         return [], {}
-    # the source pushes IBIAS from ground into the diode
-    lines = [f"Ibias 0 IBIAS {ibias:.6g}", f"Xbias IBIAS BIASP {supply} 0 {BIAS_CELL}"]
+    lines = offset.bias_feed(BIAS_CELL, f"{ibias:.6g}", supply)
     return lines, {"BIAS": "IBIAS" if candidate.polarity == "n" else "BIASP"}
 
 
