@@ -60,7 +60,7 @@ def comparator():
 
 
 def current_tail():
-    """The current-tail comparators and their bias line, drawn as schematics; their layouts come later."""
+    """The current-tail comparators and their bias line; the pfet-pair cell is a schematic only."""
     from spryflash.layout.strongarm import BiasLine, StrongArm
     from spryflash.sizing.strongarm import PAIR_FLAVOURS
 

@@ -8,6 +8,7 @@ import pytest
 
 from spryflash import build, cells
 from spryflash.layout.comparator import Comparator
+from spryflash.layout.strongarm import BiasLine, StrongArm
 from spryflash.primitives import DevicePair, LogicCell
 from spryflash.primitives.base import Primitive
 from spryflash.primitives.geometry import Layout
@@ -129,8 +130,9 @@ def test_configurations_list_the_built_cells():
     assert primitives["library"]["cells"] == [cell.name for cell in cells.primitives()]
 
 
-@pytest.mark.xfail(strict=True, reason="the flash5 library lists comparator_lvt, comparator_native and comparator_bias, "
-                                       "whose layouts are not drawn yet; the build still lays out the first comparator")
-def test_design_configuration_lists_the_built_comparators():
+def test_design_configuration_lists_the_drawn_comparators():
     design = tomllib.loads((ROOT / "signoff" / "flash5.design.toml").read_text())
-    assert design["library"]["cells"] == [cell.name for cell in cells.comparator() if isinstance(cell, Comparator)]
+    drawn = [cell.name for cell in cells.current_tail()
+             if isinstance(cell, (StrongArm, BiasLine)) and cell.drawn]
+    assert sorted(design["library"]["cells"]) == sorted(drawn)
+    assert "comparator_plvt" not in drawn

@@ -1,3 +1,5 @@
+import math
+
 from spryflash.primitives import DevicePair, GuardRing, LogicCell, MimArray
 from spryflash.primitives.geometry import Layout, Rect, centred, snap
 from spryflash.sizing import strongarm as sizing
@@ -17,6 +19,9 @@ RAIL_ROWS = ("source", "switch", "pair", "latchin")
 FAR_ROWS = ("preint", "latchout", "preout")
 NESTED = "pair"
 NESTED_MARGIN = {"ptap": 0.4, "mvptap": 0.6, "nwell": 0.6}   # own ring's outer edge to the rows and shared ring
+SHIELD_HALF = 0.18     # a ring's m2 shield about its tap
+LINE_EDGE = 0.24       # row box edge to its outermost line
+SHIELD_SPACE = 0.145   # outermost line to the shield of the row's own ring
 RING_GAP = 0.8         # between the two shared rings
 GATE_GAP = 0.8         # between stacked gates
 GATE_CLEARANCE = 0.5   # far ring's tie line to the lowest gates
@@ -156,6 +161,7 @@ class StrongArm(Composite):
         y = 0.0
         for rows, net in ((RAIL_ROWS, self._rail), (FAR_ROWS, self._far)):
             bottom = y
+            extra = 0.0
             for label in rows:
                 part, _ = parts[label]
                 sub = layouts[part.name]
@@ -164,10 +170,16 @@ class StrongArm(Composite):
                     margin = NESTED_MARGIN[outer.kind]
                     origin = snap(y + margin - outer.outer.y0)
                     top = snap(origin + outer.outer.y1 + margin)
+                    # The row above sees the nested ring's shield from further away than its
+                    # own ring's shield above it, which loaded OB more than OA and moved the trip
+                    # point, so the same distance is left above that row.
+                    shield = origin + outer.centre.y1 + SHIELD_HALF
+                    extra = math.ceil(round((top + LINE_EDGE - shield - SHIELD_SPACE) * 100, 6)) / 100
                 else:
                     box = part.geometry()[-1].box
                     origin = snap(y - box.y0)
-                    top = snap(origin + box.y1)
+                    top = snap(origin + box.y1 + extra)
+                    extra = 0.0
                 cell.place(part.name, 0.0, origin, sub.bbox)
                 placed.append((label, sub, [access.moved(0.0, origin) for access in sub.accesses],
                                sub.bbox.moved(0.0, origin), None))
