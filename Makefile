@@ -55,7 +55,7 @@ corners: all
 # MONTE CARLO
 mc: all
 	signoff extract signoff/flash5.toml $(COMPARATORS)
-	$(PYTHON) -m spryflash.measure.montecarlo
+	$(PYTHON) -m spryflash.measure.montecarlo --build $(BUILD) --jobs $(JOBS)
 
 check-layout: $(VENV)/.installed
 	$(PYTHON) -m spryflash.checks.layout --build $(BUILD)
