@@ -266,7 +266,9 @@ tail and two pair flavours (findings 24 to 27). The current-tail study and the l
        pair is drawn at L = 0.9 um, where its integration gain is twice that at 0.5 um.
      - 40 samples at tt: native 3.37 mV at tap 1 and 3.44 mV at tap 7, over the 3 mV target
        and within the 4 mV specification (plan:comparator_offset); its latch gain falls from
-       7.3 at tap 1 to 6.0 at tap 7 and 3.8 at tap 16.
+       7.3 at tap 1 to 6.0 at tap 7 and 3.8 at tap 16. The offset bench of CI runs native tap 7,
+       and own rows at the same limit hold native tap 1 and lvt taps 8 and 31 (Comparator
+       benches).
    * - 26
      - With a fixed tail current the hot corners are slowest, and IBIAS 30% low slows every
        tap.
@@ -274,13 +276,17 @@ tail and two pair flavours (findings 24 to 27). The current-tail study and the l
      - The study runs ss_hot as well as the CI corners, each with IBIAS at 10 and 7 uA, and
        places the boundary from each flavour's slowest corner.
      - The slowest decisions at the served taps are 1118 ps (lvt, tap 31, ff_hot) and 1063 ps
-       (native, tap 5, ff_hot), both with IBIAS at 7 uA, at schematic level.
+       (native, tap 5, ff_hot), both with IBIAS at 7 uA, at schematic level. The comparator
+       bench holds its rows with IBIAS at 10 and 7 uA at every corner it runs at (Comparator
+       benches).
    * - 27
      - The budget booked 250 fJ per decision where the probe took 240 to 345 fJ.
      - medium
      - The hand equations and the study carry the energy with the clock and the bias share.
      - About 330 fJ on average over the taps at tt at schematic level, over the 280 fJ target
-       before any wiring (plan:comparator_energy).
+       before any wiring. The comparator bench's own row holds the average of taps 1, 7, 8, 16
+       and 31 with the clock load and the bias line's share, 328.5 fJ on the schematics
+       (flash5*:spec:comparator_energy, Comparator benches).
 
 Cases of our own
 ----------------
