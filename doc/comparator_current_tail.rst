@@ -7,7 +7,8 @@ the current no longer follows the tap (spry-flash architecture, section Comparat
 use a native nfet_03v3_nvt pair and taps 8 to 31 an nfet_01v8_lvt pair. A third cell with a
 pfet_01v8_lvt pair and its tail to VDD was drawn for the lowest taps and compared, and not
 taken. This note covers the schematics, the hand equations that size them, and the study that
-compares them at schematic level. The layouts and their sign-off come next.
+compares them at schematic level. The layouts of the two nfet cells and the bias line, and their
+extracted figures, are in Layout of the current-tail comparators and Comparator benches.
 
 Circuit
 -------
@@ -468,7 +469,7 @@ at tap 1, tt.
 What is not run yet
 -------------------
 
-- Layouts, extraction and sign-off of the three cells and the bias line.
+- A layout of the pfet cell, which the study did not take.
 - The noise bench (.noise replica, trnoise, probability of one).
 - The crossings of the specification's ranges (make crossings).
 - The bias line's own check with 31 comparators; the ladder kickback study runs all 31 on it.

@@ -194,9 +194,10 @@ worked through with the shortest run that shows it, and all four held for the ar
      - ``make check-layout`` compares the dummies and rings of every pair, ladder, MiM
        array, PNP centroid and ringed device with the schematic, including the pairs inside
        mirrors and comparators.
-     - ``tests/test_check_layout.py``, also on the native nfet_03v3_nvt pairs; the faults
-       dummy_removed (primitives) and pair_dummy_removed (an input-pair end dummy, quantizer
-       configuration), both run by ``signoff run`` in CI.
+     - ``tests/test_check_layout.py``, also on the native nfet_03v3_nvt pairs and on rows that
+       share one ring; the faults dummy_removed (primitives), pair_dummy_removed (an input-pair
+       end dummy), ring_removed (the input pair's own ring) and ring_spacing (a slot in that
+       ring, caught by DRC), all run by ``signoff run`` in CI.
 
 Review of a sampled comparator and of the current-source tail
 -------------------------------------------------------------
@@ -278,15 +279,18 @@ tail and two pair flavours (findings 24 to 27). The current-tail study and the l
      - The slowest decisions at the served taps are 1118 ps (lvt, tap 31, ff_hot) and 1063 ps
        (native, tap 5, ff_hot), both with IBIAS at 7 uA, at schematic level. The comparator
        bench holds its rows with IBIAS at 10 and 7 uA at every corner it runs at (Comparator
-       benches).
+       benches). After extraction the cells take 1.6 to 2.1 ns where they decide, and with
+       7 uA most cycles at ss_cold and ff_hot do not decide within the phase
+       (flash5*:spec:comparator_decision_time).
    * - 27
      - The budget booked 250 fJ per decision where the probe took 240 to 345 fJ.
      - medium
      - The hand equations and the study carry the energy with the clock and the bias share.
      - About 330 fJ on average over the taps at tt at schematic level, over the 280 fJ target
        before any wiring. The comparator bench's own row holds the average of taps 1, 7, 8, 16
-       and 31 with the clock load and the bias line's share, 328.5 fJ on the schematics
-       (flash5*:spec:comparator_energy, Comparator benches).
+       and 31 with the clock load and the bias line's share, 328.5 fJ on the schematics and
+       684.3 fJ on the extracted cells (flash5*:spec:comparator_energy, Layout of the
+       current-tail comparators).
 
 Cases of our own
 ----------------
@@ -308,3 +312,19 @@ These were found while building and are recorded here with the runs that show th
      - ``python -m spryflash.studies.sr_state`` (Comparator, Circuit); later the comparator
        bench at +1 and -1 mV on the extracted cells, whose misses at taps 4 and 31 come from
        kickback and speed, not from the SR latch (flash5*:spec:narrow_decisions).
+   * - The current-tail study sized and simulated the cells without junction capacitance (the
+       kit's wrappers default the drain and source areas to zero) and with 1 fF of wiring on
+       each node. The extracted cells carry 16 to 19 fF of wiring on each integration and
+       output node, decide in 1.6 to 2.1 ns instead of 0.6 to 0.9 ns, and take 684 fJ instead
+       of 329 fJ at tt.
+     - high
+     - None in this layout: without any wiring capacitance the extracted cell still takes 324
+       to 465 fJ. The sizing must be redone with the extracted capacitances.
+     - The comparator bench on the extracted cells (Layout of the current-tail comparators;
+       flash5*:spec:comparator_decisions, comparator_decision_time and comparator_energy).
+   * - The first drawing of the current-tail cells loaded OB with 0.5 fF more to VSS than OA,
+       and its trip points lay 0.5 to 1.1 mV below their taps with no mismatch.
+     - medium
+     - The latch row above the input pair keeps the same distance to the shields above and
+       below it; the trip points moved by +0.3 to +0.6 mV.
+     - Layout of the current-tail comparators, section Trip points.
