@@ -47,42 +47,63 @@ def test_deck_saves_and_writes_only_what_is_measured():
 
 
 def test_schedule_gives_every_tap_its_probes_in_turn():
-    probes = bench.schedule()
+    probes = bench.PLAN.schedule()
     assert len(probes) == 31 * len(bench.PROBES)
     clocks = [clock for _, clock, _ in probes]
-    assert clocks == list(range(bench.LEAD, bench.clocks()))
+    assert clocks == list(range(bench.LEAD, bench.PLAN.clocks()))
     for tap in (1, 7, 8, 31):
         mine = [(clock, offset) for each, clock, offset in probes if each == tap]
         assert [offset for _, offset in mine] == list(bench.PROBES)
         # VIN's source stays within half an LSB of the tap while its comparator is probed
         for clock, _ in mine:
-            assert abs(bench.source(bench.edge(clock)) - bench.tap_voltage(tap)) < bench.LSB / 2
+            assert abs(bench.PLAN.source(bench.edge(clock)) - bench.tap_voltage(tap)) < bench.LSB / 2
 
 
 def test_probe_source_holds_each_offset_against_the_ramp():
-    lag = bench.INPUT_TIME_CONSTANT * bench.slope()
+    lag = bench.INPUT_TIME_CONSTANT * bench.PLAN.slope()
     for tap in (1, 16, 31):
-        points = bench.probe_points(tap)
+        points = bench.PLAN.probe_points(tap)
         times = [moment for moment, _ in points]
         assert times == sorted(times) and len(set(times)) == len(times)
         levels = dict(points)
-        for each, clock, offset in bench.schedule():
+        for each, clock, offset in bench.PLAN.schedule():
             if each != tap:
                 continue
             for moment in (bench.edge(clock) - bench.PERIOD / 2, bench.edge(clock) + bench.PERIOD / 2 - bench.STEP):
-                seen = bench.source(moment) - (bench.tap_voltage(tap) + levels[moment])
+                seen = bench.PLAN.source(moment) - (bench.tap_voltage(tap) + levels[moment])
                 assert seen == pytest.approx(offset * 1e-3 + lag, abs=1e-9)
-        assert points[0] == (0.0, 0.0) and points[-1] == (bench.stop_time(), 0.0)
+        assert points[0] == (0.0, 0.0) and points[-1] == (bench.PLAN.stop_time(), 0.0)
 
 
 def test_probe_source_is_zero_outside_its_clocks():
-    points = bench.probe_points(16)
-    first = min(clock for tap, clock, _ in bench.schedule() if tap == 16)
-    last = max(clock for tap, clock, _ in bench.schedule() if tap == 16)
+    points = bench.PLAN.probe_points(16)
+    first = min(clock for tap, clock, _ in bench.PLAN.schedule() if tap == 16)
+    last = max(clock for tap, clock, _ in bench.PLAN.schedule() if tap == 16)
     for moment, level in points:
         if moment < bench.edge(first) - bench.PERIOD / 2 or moment >= bench.edge(last) + bench.PERIOD / 2:
             assert level == 0.0
 
+
+def test_plan_of_some_taps():
+    plan = bench.Plan((-1.0, 0.0, 1.0), 14, 17).check()
+    assert [tap for tap, _, _ in plan.schedule()] == [14] * 3 + [15] * 3 + [16] * 3 + [17] * 3
+    assert plan.clocks() == bench.LEAD + 12
+    for tap, clock, _ in plan.schedule():
+        assert abs(plan.source(bench.edge(clock)) - bench.tap_voltage(tap)) < bench.LSB / 2
+    lines = bench.deck(plan).splitlines()
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    assert saved == bench.saved_vectors(range(14, 18))
+    stop = f"{plan.stop_time() * 1e9:.3f}n"
+    assert f"Vprb13 PRB13 REF13 pwl(0.000n 0.0000000 {stop} 0.0000000)" in lines
+    assert f"Vprb18 PRB18 REF18 pwl(0.000n 0.0000000 {stop} 0.0000000)" in lines
+
+
+@pytest.mark.parametrize("plan", [bench.Plan(first=17, last=14), bench.Plan(probes=(0.0,)),
+                                  bench.Plan(probes=(1.0, 0.0)), bench.Plan(probes=(0.0, 0.0)),
+                                  bench.Plan(first=0), bench.Plan(last=32)])
+def test_bad_plan_fails(plan):
+    with pytest.raises(ValueError):
+        plan.check()
 
 def test_bad_tap_fails():
     for tap in (0, 32, 1.0, True):
@@ -145,9 +166,9 @@ def waveform_text(trips, probes=bench.PROBES, gain=50.0, drop=None):
     names = ["time", *bench.saved_vectors()]
     if drop:
         names.remove(drop)
-    schedule = {(tap, clock): offset for tap, clock, offset in bench.schedule()}
+    schedule = {(tap, clock): offset for tap, clock, offset in bench.PLAN.schedule()}
     rows = []
-    for clock in range(bench.clocks() + 1):
+    for clock in range(bench.PLAN.clocks() + 1):
         edge = bench.edge(clock)
         for moment in (edge - bench.PERIOD / 2 + 1e-12, edge, edge + 0.1e-9, edge + 1.1e-9, edge + 1.5e-9,
                        edge + bench.PERIOD / 2 - 1e-12):

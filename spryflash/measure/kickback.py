@@ -36,7 +36,7 @@ class Probe(NamedTuple):
 
 # WAVEFORMS
 
-def read_table(text, taps=range(1, bench.TAPS + 1)):
+def read_table(text, taps=bench.PLAN.taps()):
     """Columns of the deck's waveform file by vector name, each a numpy array."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
@@ -103,7 +103,7 @@ def decision_at(times, levels, moment, vdd):
     return None
 
 
-def probes(table, schedule, vdd):
+def probes(table, schedule, vdd, level=LATCH_LEVEL):
     """{tap: [Probe, ...]} of every probe clock of the schedule."""
     times = table["time"]
     result = {}
@@ -112,9 +112,9 @@ def probes(table, schedule, vdd):
         where = f"T{tap}, clock {clock} ({edge * 1e9:.1f} ns)"
         offset = period_mean(times, table["v(vin)"] - table[f"v(prb{tap})"], edge - bench.PERIOD / 2,
                              edge + bench.PERIOD / 2)
-        difference = latch_difference(times, table[f"v(x{tap}.oa)"], table[f"v(x{tap}.ob)"], edge, vdd)
+        difference = latch_difference(times, table[f"v(x{tap}.oa)"], table[f"v(x{tap}.ob)"], edge, vdd, level)
         if difference is None:
-            raise KickbackError(f"{where}: the outputs' common mode never fell through {LATCH_LEVEL:g} of VDD")
+            raise KickbackError(f"{where}: the outputs' common mode never fell through {level:g} of VDD")
         decision = decision_at(times, table[f"v(t{tap})"], edge + bench.PERIOD - READ_BEFORE_EDGE, vdd)
         result.setdefault(tap, []).append(Probe(1e3 * offset, 1e3 * difference, decision))
     return result
@@ -154,13 +154,13 @@ def trip_point(tap, probes_of_tap):
     return crossing
 
 
-def shifts(probes_by_tap):
+def shifts(probes_by_tap, taps=bench.PLAN.taps()):
     """Trip point less the ideal tap (mV) of every tap; every tap must have one."""
-    missing = [tap for tap in range(1, bench.TAPS + 1) if tap not in probes_by_tap]
+    missing = [tap for tap in taps if tap not in probes_by_tap]
     if missing:
         raise KickbackError(f"no probes at T{', T'.join(map(str, missing))}")
     errors, result = [], {}
-    for tap in range(1, bench.TAPS + 1):
+    for tap in taps:
         try:
             result[tap] = trip_point(tap, probes_by_tap[tap])
         except KickbackError as error:
@@ -204,14 +204,14 @@ def figures(shift_by_tap):
     return lines
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, plan=bench.PLAN):
     path = Path(folder) / bench.WAVEFORMS
     try:
         text = path.read_text()
     except OSError as error:
         raise KickbackError(f"no waveform file: {error}") from None
-    table = read_table(text)
-    return shifts(probes(table, bench.schedule(), vdd))
+    table = read_table(text, plan.taps())
+    return shifts(probes(table, plan.schedule(), vdd), plan.taps())
 
 
 def main(argv=None):

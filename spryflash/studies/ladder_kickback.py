@@ -15,6 +15,7 @@ from typing import NamedTuple
 
 from spryflash.benches import kickback as kickback_bench
 from spryflash.layout.strongarm import BiasLine, StrongArm
+from spryflash.measure import kickback as kickback_measure
 from spryflash.measure import offset, ramp
 from spryflash.sizing import strongarm as sizing
 from spryflash.studies import current_tail
@@ -916,6 +917,92 @@ def bench_against_ramp(bench, table, variant=BENCH_VARIANT):
     return lines
 
 
+# FINE PROBES
+
+# mV, the bench's four among them, and 0.25 mV apart where taps 14 to 17 trip at tt
+FINE_PROBES = (-3.0, *(0.25 * step for step in range(13)), 6.0)
+FINE_TAPS = (14, 17)            # first and last
+FINE_LEVELS = (0.7, 0.6, 0.5)   # of VDD, where the latch difference is read
+
+
+def fine_deck(corner, plan):
+    """The kickback bench's deck with the study's models, for a plan of its own."""
+    _, body = kickback_bench.deck(plan).split("\n", 1)
+    return "\n".join([f"* kickback bench, probes {' '.join(f'{p:+g}' for p in plan.probes)} mV at T{plan.first} "
+                      f"to T{plan.last}, {corner}", header(corner).rstrip(), ".include cells.spice", body])
+
+
+def crossing(probes):
+    """Offset (mV) where the latch difference rises through zero, or None; no decision is checked."""
+    ordered = sorted(probes, key=lambda probe: probe.offset)
+    for low, high in zip(ordered, ordered[1:]):
+        if low.difference <= 0 < high.difference:
+            return low.offset + (high.offset - low.offset) * -low.difference / (high.difference - low.difference)
+    return None
+
+
+def decision_bracket(probes):
+    """(highest offset that decided 0, lowest that decided 1), in mV."""
+    zeros = [probe.offset for probe in probes if probe.decision == 0]
+    ones = [probe.offset for probe in probes if probe.decision == 1]
+    if not zeros or not ones or max(zeros) > min(ones):
+        raise StudyError("the decisions do not change once over the probes")
+    return max(zeros), min(ones)
+
+
+def fine_summary(probes_by_level, coarse=kickback_bench.PROBES):
+    """Per tap: the decisions' bracket, the crossing at every level, and the bench's probes alone at its level."""
+    result = {}
+    for tap, probes in probes_by_level[kickback_measure.LATCH_LEVEL].items():
+        chosen = [probe for offset, probe in zip(FINE_PROBES, probes) if offset in coarse]
+        result[tap] = {"bracket": decision_bracket(probes),
+                       "levels": {level: crossing(probes_by_level[level][tap]) for level in probes_by_level},
+                       "bench": kickback_measure.trip_point(tap, chosen)}
+    return result
+
+
+def fine_lines(summary, corner):
+    """Report lines, and how far the bench's probes put a trip point outside the decisions' bracket (mV)."""
+    lines = [f"fine probes at {corner}: decisions' bracket, the latch difference's zero at "
+             f"{', '.join(f'{level:g}' for level in FINE_LEVELS)} of VDD from all probes, and from the bench's "
+             f"{len(kickback_bench.PROBES)} (mV)"]
+    worst = 0.0
+    for tap, entry in sorted(summary.items()):
+        low, high = entry["bracket"]
+        zeros = " ".join("-" if value is None else f"{value:+.3f}" for value in entry["levels"].values())
+        off = max(low - entry["bench"], entry["bench"] - high, 0.0)
+        worst = max(worst, off)
+        lines.append(f"  T{tap}: {low:+.2f} to {high:+.2f}, {zeros}, bench {entry['bench']:+.3f}")
+    lines.append(f"  the bench's trip points lie at most {worst:.3f} mV outside the decisions' brackets")
+    return lines, worst
+
+
+def run_fine(corner, work, first=FINE_TAPS[0], last=FINE_TAPS[1]):
+    plan = kickback_bench.Plan(FINE_PROBES, first, last).check()
+    folder = Path(work) / "fine" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    variant = variant_named(BENCH_VARIANT)
+    (folder / "cells.spice").write_text(cells({variant.flavour(tap) for tap in range(1, TAPS + 1)}))
+    (folder / "fine.sp").write_text(fine_deck(corner, plan))
+    start = time.perf_counter()
+    with (folder / "fine.log").open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", "fine.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                text=True, env=current_tail.environment(folder))
+    log = (folder / "fine.log").read_text()
+    if result.returncode != 0 or not re.search(r"^kick_clocks = \d+\s*$", log, re.M):
+        raise StudyError(f"the fine probes did not finish (ngspice exit {result.returncode}); see {folder / 'fine.log'}")
+    if failure := offset.FAILURE.search(log):
+        raise StudyError(f"ngspice: {log[failure.start():].splitlines()[0].strip()}; see {folder / 'fine.log'}")
+    try:
+        table = kickback_measure.read_table((folder / kickback_bench.WAVEFORMS).read_text(), plan.taps())
+        probes_by_level = {level: kickback_measure.probes(table, plan.schedule(), sizing.VDD, level)
+                           for level in FINE_LEVELS}
+        summary = fine_summary(probes_by_level)
+    except (kickback_measure.KickbackError, OSError) as error:
+        raise StudyError(f"fine probes: {error}") from None
+    return summary, time.perf_counter() - start
+
+
 # RAMP
 
 def ramp_deck(variant, corner, samples=RAMP_SAMPLES):
@@ -1072,6 +1159,8 @@ def main(argv=None):
     parser.add_argument("--bench", nargs="+", metavar="CORNER=LOG",
                         help="logs of the kickback bench (signoff sim ... kickback), to hold against the 30 pF ramps")
     parser.add_argument("--bench-record", type=Path, help="with --bench, write its shifts here")
+    parser.add_argument("--fine", action="store_true",
+                        help=f"the bench's deck with probes 0.25 mV apart at T{FINE_TAPS[0]} to T{FINE_TAPS[1]}")
     arguments = parser.parse_args(argv)
     try:
         variants = [variant_named(name) for name in arguments.variants]
@@ -1097,6 +1186,21 @@ def main(argv=None):
             print(f"{COMMAND}: {error}", file=sys.stderr)
             return 1
         return 0
+
+    if arguments.fine:
+        failed = False
+        with tempfile.TemporaryDirectory(prefix="ladder_kickback_") as scratch:
+            for corner in arguments.corners:
+                try:
+                    summary, seconds = run_fine(corner, arguments.work or Path(scratch))
+                except StudyError as error:
+                    print(f"fine probes at {corner} failed: {error}")
+                    failed = True
+                    continue
+                lines, worst = fine_lines(summary, corner)
+                print("\n".join(lines) + f"\n  {seconds / 60:.1f} min")
+                failed |= worst > kickback_measure.AGREE
+        return 1 if failed else 0
 
     if arguments.replay:
         try:
