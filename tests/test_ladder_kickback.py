@@ -669,18 +669,18 @@ def fine_probes(trip, gain=80.0, decided=None):
 def test_fine_summary_holds_the_bench_probes_against_the_decisions():
     levels = {0.7: {15: fine_probes(1.6)}, 0.6: {15: fine_probes(1.8, decided=1.9)}, 0.5: {15: fine_probes(1.85)}}
     entry = study.fine_summary(levels)[15]
-    assert entry["bracket"] == (1.0, 2.0)
+    assert entry["bracket"] == (1.75, 2.0)
     assert entry["levels"] == pytest.approx({0.7: 1.6, 0.6: 1.8, 0.5: 1.85})
     assert entry["bench"] == pytest.approx(1.8)
     lines, worst = study.fine_lines(study.fine_summary(levels), "tt")
-    assert worst == 0.0 and "T15: +1.00 to +2.00" in lines[1]
+    assert worst == 0.0 and "T15: +1.75 to +2.00" in lines[1]
 
 
 def test_bench_probes_outside_the_decisions_bracket_are_reported():
-    # decisions flip between +2 and +3 mV, and the bench's probes put the trip point at +1.8 mV
+    # decisions flip between +2.5 and +2.75 mV, and the bench's probes put the trip point at +1.8 mV
     levels = {level: {15: fine_probes(1.8, decided=2.5)} for level in study.FINE_LEVELS}
     lines, worst = study.fine_lines(study.fine_summary(levels), "tt")
-    assert worst == pytest.approx(0.2) and "T15: +2.00 to +3.00" in lines[1]
+    assert worst == pytest.approx(0.7) and "T15: +2.50 to +2.75" in lines[1]
     levels = {level: {15: fine_probes(1.95, decided=2.05)} for level in study.FINE_LEVELS}
     lines, worst = study.fine_lines(study.fine_summary(levels), "tt")
     assert worst == pytest.approx(0.05) and "at most 0.050 mV outside" in lines[-1]
@@ -695,6 +695,13 @@ def test_fine_decisions_that_never_change_fail():
         study.decision_bracket(probes)
 
 
+def test_fine_level_that_was_never_reached_shows_no_crossing():
+    levels = {0.7: {15: fine_probes(1.6)}, 0.6: {15: fine_probes(1.8)}, 0.5: None}
+    entry = study.fine_summary(levels)[15]
+    assert entry["levels"][0.5] is None and entry["bench"] == pytest.approx(1.8)
+    assert ", +1.600 +1.800 -, bench" in study.fine_lines({15: entry}, "ff")[0][1]
+
+
 def test_crossing_without_a_sign_change_is_none():
     assert study.crossing(fine_probes(1.5)) == pytest.approx(1.5)
     assert study.crossing(fine_probes(9.0)) is None
@@ -704,6 +711,6 @@ def test_fine_deck_is_the_bench_deck_with_the_study_models():
     plan = bench.Plan(study.FINE_PROBES, *study.FINE_TAPS).check()
     deck = study.fine_deck("ss", plan)
     lines = deck.splitlines()
-    assert lines[0].startswith("* kickback bench, probes -3 -2") and ".temp -40" in lines
+    assert lines[0].startswith("* kickback bench, probes -3 +0 +0.25 ") and ".temp -40" in lines
     assert ".include cells.spice" in lines
     assert deck.split(".include cells.spice\n", 1)[1] == bench.deck(plan).split("\n", 1)[1]

@@ -956,7 +956,8 @@ def fine_summary(probes_by_level, coarse=kickback_bench.PROBES):
     for tap, probes in probes_by_level[kickback_measure.LATCH_LEVEL].items():
         chosen = [probe for offset, probe in zip(FINE_PROBES, probes) if offset in coarse]
         result[tap] = {"bracket": decision_bracket(probes),
-                       "levels": {level: crossing(probes_by_level[level][tap]) for level in probes_by_level},
+                       "levels": {level: None if each is None else crossing(each[tap])
+                                  for level, each in probes_by_level.items()},
                        "bench": kickback_measure.trip_point(tap, chosen)}
     return result
 
@@ -995,8 +996,15 @@ def run_fine(corner, work, first=FINE_TAPS[0], last=FINE_TAPS[1]):
         raise StudyError(f"ngspice: {log[failure.start():].splitlines()[0].strip()}; see {folder / 'fine.log'}")
     try:
         table = kickback_measure.read_table((folder / kickback_bench.WAVEFORMS).read_text(), plan.taps())
-        probes_by_level = {level: kickback_measure.probes(table, plan.schedule(), sizing.VDD, level)
-                           for level in FINE_LEVELS}
+        probes_by_level = {}
+        for level in FINE_LEVELS:
+            try:
+                probes_by_level[level] = kickback_measure.probes(table, plan.schedule(), sizing.VDD, level)
+            except kickback_measure.KickbackError:
+                # the other levels only show the trend, and at ff the outputs may never reach 0.5 of VDD
+                if level == kickback_measure.LATCH_LEVEL:
+                    raise
+                probes_by_level[level] = None
         summary = fine_summary(probes_by_level)
     except (kickback_measure.KickbackError, OSError) as error:
         raise StudyError(f"fine probes: {error}") from None
