@@ -279,10 +279,253 @@ fails, as section Search against ramp explains, and stays in as an expected fail
 (plan:kickback_search on signoff/pending). The tap's wave is compared with a hand figure in the
 same section.
 
+Kickback bench
+--------------
+
+The sign-off bench ``benches/kickback.sp`` holds the quantizer's front end as the study's deck
+has it, with the capacitor on VIN, and prints the largest trip-point shift and the largest
+difference between the shifts of adjacent taps, each against 2.5 mV at the three CI corners
+(rows kickback_shift and kickback_adjacent). ``python -m spryflash.benches.kickback`` writes it
+from its template, and ``python -m spryflash.measure.kickback`` is its post script.
+
+.. list-table:: Elements of the kickback bench
+   :header-rows: 1
+
+   * - element
+     - value
+   * - ladder
+     - 32 bench resistors of 100 Ohm from VREFN (0.55 V) to VREFP (1.35 V), both ideal, and a
+       bench capacitor of 3 pF on each tap
+   * - comparators
+     - comparator_native at taps 1 to 7, comparator_lvt at taps 8 to 31, by name, so that
+       sign-off supplies the extracted cells once they are drawn
+   * - bias line
+     - one comparator_bias, 10 uA into IBIAS from a bench source
+   * - VIN
+     - a ramp from an ideal source through 50 Ohm, with 30 pF on VIN
+   * - probe sources
+     - one ideal source between each tap and its comparator's VREF
+
+The ladder is made of bench elements, not of the LadderArray. The LadderArray is signed off as
+a primitive but is not a cell of the quantizer's configuration yet, and with bench elements the
+bench repeats the study's deck exactly, so that its figures can be held against the study's
+ramps. The 30 pF capacitor is the one that gave the smallest shifts in the slow ramps (section
+Remedies), at the cost in bandwidth that section Cost of the capacitor gives.
+
+Measurement
+~~~~~~~~~~~
+
+A plain ramp places a transition only within its step, and a finer ramp pays a clock for every
+step over the whole range. The bench therefore probes each comparator in turn. VIN's source
+ramps by one LSB every four clocks, and while it crosses the half-LSB band around a tap, that
+tap's comparator is probed at input offsets of -3, 0, +3 and +6 mV, one a clock. During each
+probe clock the probe source follows VIN's ramp less the offset, so the probed comparator sees a
+steady input while the rest of the quantizer sees the ramp. The source is ideal, so the tap
+takes the comparator's kick unchanged. Outside its probe clocks it is 0 V. A run takes 130
+clocks: six for VIN's lag to build up and four for every tap. The taps are preset 5 mV above
+their divisions, near where each settles before a rising edge.
+
+The post script reads three things of every probe:
+
+- **Offset.** The mean of VIN less the comparator's VREF over the clock period centred on the
+  rising edge. Once the kicks have settled, VIN's mean equals its source and each tap's mean
+  its division, because no capacitor carries a mean current. The offset is thus the steady
+  input the probe stands for. It takes in VIN's lag behind the ramp (2.5 mV, its 1.6 ns time
+  constant times the slope) and whatever the ladder has not yet settled.
+- **Latch difference.** OB less OA where the outputs' common mode falls through 0.6 of VDD.
+- **Decision.** T 0.1 ns before the next rising edge.
+
+The trip point is where the latch difference crosses zero, interpolated linearly between the two
+probes around it, and the shift is the trip point's offset. Every decision must lie on its side
+of the trip point, except within 0.1 mV of it. A tap whose latch difference does not cross zero
+exactly once over its four probes, whose decisions disagree, or that never evaluates fails the
+run, and the bench prints no figure. A missing or garbled waveform file fails it as well.
+
+The latch difference is read late on purpose. VIN and the tap are kicked further while the latch
+regenerates, and a comparator near its trip point regenerates last, so its decision takes in
+that later kick. Read at 0.7 of VDD, the zero lies about 0.15 mV lower than at 0.6 (section
+Resolution). Lower levels follow the decision more closely, but the difference grows steeper
+and bends between probes 3 mV apart, and at ff, 125 C the outputs' common mode never falls to
+0.5 of VDD.
+
+Resolution
+~~~~~~~~~~
+
+``python -m spryflash.studies.ladder_kickback --fine --corners tt ss ff`` runs the bench's deck
+at taps 14 to 17 with probes 0.25 mV apart between 0 and +3 mV as well as the bench's four. The
+decisions then bracket each trip point within 0.25 mV, and the bench's four probes alone must put
+it within 0.1 mV of that bracket.
+
+.. list-table:: Trip point against the decisions of probes 0.25 mV apart (mV; tt and ss at commit 308129b, ff at commit f89b035)
+   :header-rows: 1
+
+   * - corner
+     - tap
+     - decisions change between
+     - zero at 0.7 of VDD
+     - at 0.6
+     - at 0.5
+     - bench's four probes
+   * - tt
+     - 14
+     - +1.54 to +1.69
+     - +1.44
+     - +1.60
+     - +1.67
+     - +1.59
+   * - tt
+     - 15
+     - +1.77 to +2.02
+     - +1.67
+     - +1.83
+     - +1.88
+     - +1.79
+   * - tt
+     - 16
+     - +1.96 to +2.21
+     - +1.91
+     - +2.06
+     - +2.10
+     - +2.00
+   * - tt
+     - 17
+     - +2.20 to +2.46
+     - +2.14
+     - +2.29
+     - +2.33
+     - +2.21
+   * - ss, -40 C
+     - 14
+     - +1.56 to +1.74
+     - +1.49
+     - +1.64
+     - +1.69
+     - +1.64
+   * - ss, -40 C
+     - 15
+     - +1.77 to +2.02
+     - +1.70
+     - +1.84
+     - +1.88
+     - +1.78
+   * - ss, -40 C
+     - 16
+     - +1.97 to +2.22
+     - +1.93
+     - +2.06
+     - +2.10
+     - +1.96
+   * - ss, -40 C
+     - 17
+     - +2.21 to +2.47
+     - +2.19
+     - +2.30
+     - +2.33
+     - +2.19
+   * - ff, 125 C
+     - 14
+     - +1.90 to +2.08
+     - +1.71
+     - +1.88
+     - not reached
+     - +1.85
+   * - ff, 125 C
+     - 15
+     - +2.00 to +2.25
+     - +1.94
+     - +2.11
+     - not reached
+     - +2.08
+   * - ff, 125 C
+     - 16
+     - +2.19 to +2.45
+     - +2.16
+     - +2.33
+     - not reached
+     - +2.29
+   * - ff, 125 C
+     - 17
+     - +2.44 to +2.69
+     - +2.39
+     - +2.55
+     - not reached
+     - +2.51
+
+The bench's trip points lie in the lower half of the brackets or up to 0.05 mV below them, so
+the bench reads between 0.1 mV high and 0.28 mV low. The zero at 0.5 of VDD, where it is
+reached, lies near the middle of each bracket and 0.05 to 0.14 mV above the bench's figure. The
+simulator's tolerance adds as much again: with trtol=1 the shifts at tt moved by up to 0.1 mV
+(tap 30) and the run took 1.8 times as long, so the bench keeps the default trtol.
+
+Against the slow ramp
+~~~~~~~~~~~~~~~~~~~~~
+
+The slow ramps of section Remedies put each settled trip point within half a ramp step of their
+reading, once VIN's lag behind the ramp is taken off: 1.6 ns times 0.78 mV/ns, or 1.25 mV. The
+ramp's figures of that section are therefore about 1.25 mV high. ``python -m
+spryflash.studies.ladder_kickback --bench tt=LOG ss_cold=LOG ff_hot=LOG --bench-record
+doc/kickback_bench.csv`` reads the shifts that the bench printed, writes them to the record and
+holds each against its window from the 30 pF ramp of the same corner, widened by 0.3 mV for
+VIN's move while a comparator evaluates. All 93 shifts lie within their windows.
+tests/test_ladder_kickback.py repeats the comparison from the two records, and checks that the
+bench's shifts doubled, or with their sign swapped, fall outside.
+
+Figures
+~~~~~~~
+
+.. list-table:: Kickback bench at schematic level (``signoff sim signoff/flash5.toml kickback --corner CORNER --schematic``)
+   :header-rows: 1
+
+   * - corner
+     - largest shift (mV)
+     - at tap
+     - largest adjacent difference (mV)
+     - between taps
+     - taps 7 to 8 (mV)
+     - run
+     - commit
+   * - tt
+     - +4.00
+     - 25
+     - -2.10
+     - 30 and 31
+     - +1.00
+     - 9.1 min
+     - 308129b
+   * - ss_cold
+     - +4.16
+     - 26
+     - -2.32
+     - 30 and 31
+     - +1.39
+     - 8.9 min
+     - f2eb678
+   * - ff_hot
+     - +3.96
+     - 26
+     - -1.97
+     - 30 and 31
+     - +0.92
+     - 8.9 min
+     - f2eb678
+
+Each run used one core. The configuration included signoff/flash5.kickback.toml and listed
+comparator_native, comparator_lvt and comparator_bias as cells without layouts, which the
+quantizer's configuration does not do yet. The decks of the two commits are the same. The tt
+run took 11.5 min at an earlier try of the same deck on a busier machine, and printed the same
+shifts.
+
+The largest shift misses 2.5 mV at every corner. The shift rises from about -2 mV at tap 1 to
+about +4 mV at taps 25 and 26, the bow that the ramps showed, and falls again to about -1.5 mV
+at tap 31. The largest adjacent difference, between taps 30 and 31, meets 2.5 mV with 0.2 to
+0.5 mV to spare. That margin is only a few times the bench's own resolution, and the extracted
+cells are not run yet.
+
 Runs
 ----
 
-Every run used the decks of commit 1e051b6, and each ran as
+The runs of the kickback bench are listed in its section. Every other run used the decks of
+commit 1e051b6, and each ran as
 ``python -m spryflash.studies.ladder_kickback`` with the options below. Later commits change
 only the report, the record and where the tap checks come from. ``--replay`` with the saved
 runs prints the report, and ``--replay ... --record doc/ladder_kickback.csv`` writes the
@@ -322,10 +565,12 @@ What is not run
 
 - The ramp at ss and ff with no remedy, and a remedy that meets 2.5 mV.
 - A search that keeps the periodic state between probes (section Search against ramp).
-- A finer ramp, which would resolve the adjacent differences against 2.5 mV.
 - Larger bleeds than 2 uA, other neutralising capacitors than 2 fF, and the pfet pair at the
   lowest taps with a VIN capacitor.
-- Extracted cells, and the sine and startup benches with the capacitor.
+- Extracted cells, in the study and in the kickback bench, and the sine and startup benches
+  with the capacitor.
+- The kickback bench with the LadderArray in place of its bench resistors, with other
+  capacitors than 30 pF, and at the four further corners.
 
 spry-flash architecture (section Ladder and kickback) needs a choice here. A larger capacitor
 lowers the shift and the bandwidth together, so the 2.5 mV target and a 121 MHz input are not

@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ from spryflash.measure.kickback import KickbackError, Probe
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "flash5.kickback.toml").read_text())["spec"]}
 
 
 # DECK
@@ -338,7 +340,8 @@ def printed(lines):
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_shift_just_past_the_limit_is_printed_past_it(sign):
-    limit = measure.LIMIT
+    limit = ROWS["kickback_shift"]["max"]
+    assert ROWS["kickback_shift"]["figure"] == "kickback.kick_shift_mv"
     past = printed(measure.figures(trips_of(0.0, t20=sign * (limit + 0.01), t21=sign * (limit - 0.5))))
     assert past["kick_shift_mv"] > limit and past["kick_shift_tap"] == 20
     assert past["kick_shift_signed_mv"] == pytest.approx(sign * (limit + 0.01))
@@ -348,7 +351,8 @@ def test_shift_just_past_the_limit_is_printed_past_it(sign):
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_adjacent_difference_just_past_the_limit_is_printed_past_it(sign):
-    limit = measure.LIMIT
+    limit = ROWS["kickback_adjacent"]["max"]
+    assert ROWS["kickback_adjacent"]["figure"] == "kickback.kick_adjacent_mv"
     # a step at the flavour boundary, level on either side
     def stepped(height):
         return {tap: 0.3 + (height if tap > 7 else 0.0) for tap in range(1, 32)}
@@ -375,3 +379,12 @@ def test_main_prints_figures_or_fails(tmp_path, capsys, monkeypatch):
     assert figures["kick_adjacent_mv"] == pytest.approx(2.0, abs=1e-3) and figures["kick_adjacent_tap"] in (25, 26)
     monkeypatch.delenv("SIGNOFF_DIR")
     assert measure.main([]) == 1
+
+
+def test_configuration_runs_the_committed_deck_and_post_script():
+    config = tomllib.loads((ROOT / "signoff" / "flash5.kickback.toml").read_text())
+    [entry] = config["bench"]
+    assert entry["name"] == "kickback" and (ROOT / entry["deck"]) == ROOT / "benches" / bench.DECK
+    assert entry["post"].endswith("-m spryflash.measure.kickback") and entry["minutes"] <= 30
+    assert set(ROWS) == {"kickback_shift", "kickback_adjacent"}
+    assert all(row["figure"].startswith("kickback.") and row["unit"] == "mV" for row in ROWS.values())

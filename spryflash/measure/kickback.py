@@ -10,7 +10,6 @@ import numpy as np
 from spryflash.benches import kickback as bench
 
 COMMAND = "python -m spryflash.measure.kickback"
-LIMIT = 2.5                 # mV, both rows
 HIGH = 0.9                  # of VDD, a settled 1
 LOW = 0.1                   # of VDD, a settled 0
 READ_BEFORE_EDGE = 0.1e-9   # s, the SR latch is read this long before the next rising edge
