@@ -509,17 +509,25 @@ Figures
      - 8.9 min
      - f2eb678
 
-Each run used one core. The configuration included signoff/flash5.kickback.toml and listed
-comparator_native, comparator_lvt and comparator_bias as cells without layouts, which the
-quantizer's configuration does not do yet. The decks of the two commits are the same. The tt
+Each run used one core. The configuration included the bench and its rows, which now stand in
+signoff/flash5.design.toml, and listed comparator_native, comparator_lvt and comparator_bias as
+cells without layouts, as the quantizer's configuration did before the layouts were drawn. The decks of the two commits are the same. The tt
 run took 11.5 min at an earlier try of the same deck on a busier machine, and printed the same
 shifts.
 
 The largest shift misses 2.5 mV at every corner. The shift rises from about -2 mV at tap 1 to
 about +4 mV at taps 25 and 26, the bow that the ramps showed, and falls again to about -1.5 mV
 at tap 31. The largest adjacent difference, between taps 30 and 31, meets 2.5 mV with 0.2 to
-0.5 mV to spare. That margin is only a few times the bench's own resolution, and the extracted
-cells are not run yet.
+0.5 mV to spare. That margin is only a few times the bench's own resolution.
+
+On the extracted cells of commit 1941cb6 (``signoff sim -j 3 signoff/flash5.toml kickback
+--corner tt,ss_cold,ff_hot`` at commit 18deef4, 13 minutes for the three corners on three
+cores) the bench prints no figure at any corner. The post script stops because the slowest lvt
+taps decide against their latch differences: at tt T8, T9 and T10 decide 0 at probes 0.28 to
+0.35 mV above trip points of +2.49 to +2.57 mV, at ss_cold T8 and T10 (T8 at +5.84 mV against
++3.06 mV), and at ff_hot T8 and T9. These comparators do not finish their decision within the
+clock (Layout of the current-tail comparators), so the bench cannot tell their trip points, and
+the rows stay open until the comparator decides in time.
 
 Runs
 ----

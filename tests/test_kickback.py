@@ -11,7 +11,8 @@ from spryflash.measure.kickback import KickbackError, Probe
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
-ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "flash5.kickback.toml").read_text())["spec"]}
+DESIGN = tomllib.loads((ROOT / "signoff" / "flash5.design.toml").read_text())
+ROWS = {row["name"]: row for row in DESIGN["spec"] if row["figure"].startswith("kickback.")}
 
 
 # DECK
@@ -382,8 +383,7 @@ def test_main_prints_figures_or_fails(tmp_path, capsys, monkeypatch):
 
 
 def test_configuration_runs_the_committed_deck_and_post_script():
-    config = tomllib.loads((ROOT / "signoff" / "flash5.kickback.toml").read_text())
-    [entry] = config["bench"]
+    [entry] = [each for each in DESIGN["bench"] if each["name"] == "kickback"]
     assert entry["name"] == "kickback" and (ROOT / entry["deck"]) == ROOT / "benches" / bench.DECK
     assert entry["post"].endswith("-m spryflash.measure.kickback") and entry["minutes"] <= 30
     assert set(ROWS) == {"kickback_shift", "kickback_adjacent"}
