@@ -142,43 +142,60 @@ class Comparator(Composite):
         for group in RING_GROUPS:
             for lower, upper in zip(group, group[1:]):
                 _strap_rings(cell, parts[lower][0], by_label[lower][3], parts[upper][0], by_label[upper][3])
-        bridge_y = snap(core.y1 + 0.6)
-        for net in BRIDGED:
-            router.bridge(cell, net, bridge_y)
-            bridge_y = snap(bridge_y + 0.6)
         mirrored = [(("left", left), ("right", right)) for left, right in zip(LEFT, RIGHT)]
         mirrored += [(("column", left, left_x), ("column", right, right_x))
                      for left, left_x, right, right_x in MIRRORED_COLUMNS]
-        router.tracks(cell, mirrored=mirrored)
+        top = finish_routing(cell, router, core, BRIDGED, mirrored)
 
         # OUTER RING
-        low, high = router.extent()
-        ring_box = Rect(snap(low - RING_MARGIN), snap(core.y0 - RING_MARGIN),
-                        snap(high + RING_MARGIN), snap(bridge_y + RING_MARGIN))
-        ring = GuardRing("ptap", _even(ring_box), name=self.name + "_ring")
-        ring.draw(cell, net="VSS", label=False)
+        ring = outer_ring(cell, router, core, top, self.name + "_ring")
         cell.erase("psub", ring.box)
         centre = [entry for entry in placed if entry[4] is None]
         for below, above in zip(centre, centre[1:]):
             _merge_wells(cell, below, above)
-        vss = router.track_rect("left", "VSS")
-        tie_y = snap(vss.y0 + 0.3)
-        cell.via("via1", Rect(ring.centre.x0 - 0.13, tie_y - 0.13, ring.centre.x0 + 0.13, tie_y + 0.13))
-        cell.paint("metal2", Rect(ring.centre.x0 - 0.13, tie_y - 0.18, vss.x1, tie_y + 0.18))
-        cell.paint("via2", Rect(vss.cx - 0.14, tie_y - 0.14, vss.cx + 0.14, tie_y + 0.14))
 
         # LABELS
-        for net in self.ports + INNER_NETS:
-            if net in COLUMNS:
-                track = router.track_rect("column", net, COLUMNS[net][0])
-            else:
-                track = router.track_rect("right" if net in ("VREF", "OBI", "SB", "TB") else "left", net)
-            mark = Rect(track.x0, track.cy - 0.3, track.x1, track.cy + 0.3)
-            if net in self.ports:
-                cell.pin(net, "metal3", mark)
-            else:
-                cell.label(net, "metal3", mark)
+        label_tracks(cell, router, self.ports, INNER_NETS, COLUMNS, ("VREF", "OBI", "SB", "TB"))
         return cell
+
+
+def finish_routing(cell, router, core, bridged, mirrored):
+    """Bridge the nets that need both sides above the core, paint the tracks, and return the top."""
+    bridge_y = snap(core.y1 + 0.6)
+    for net in bridged:
+        router.bridge(cell, net, bridge_y)
+        bridge_y = snap(bridge_y + 0.6)
+    router.tracks(cell, mirrored=mirrored)
+    return bridge_y
+
+
+def outer_ring(cell, router, core, top, name):
+    """A p-tap ring on VSS around the core and its tracks, tied to the left VSS track at its foot."""
+    low, high = router.extent()
+    box = Rect(snap(low - RING_MARGIN), snap(core.y0 - RING_MARGIN), snap(high + RING_MARGIN),
+               snap(top + RING_MARGIN))
+    ring = GuardRing("ptap", _even(box), name=name)
+    ring.draw(cell, net="VSS", label=False)
+    vss = router.track_rect("left", "VSS")
+    tie_y = snap(vss.y0 + 0.3)
+    cell.via("via1", Rect(ring.centre.x0 - 0.13, tie_y - 0.13, ring.centre.x0 + 0.13, tie_y + 0.13))
+    cell.paint("metal2", Rect(ring.centre.x0 - 0.13, tie_y - 0.18, vss.x1, tie_y + 0.18))
+    cell.paint("via2", Rect(vss.cx - 0.14, tie_y - 0.14, vss.cx + 0.14, tie_y + 0.14))
+    return ring
+
+
+def label_tracks(cell, router, ports, inner, columns, right_nets):
+    """Pins for the ports and labels for the inner nets, on their first column or their track."""
+    for net in tuple(ports) + tuple(inner):
+        if net in columns:
+            track = router.track_rect("column", net, columns[net][0])
+        else:
+            track = router.track_rect("right" if net in right_nets else "left", net)
+        mark = Rect(track.x0, track.cy - 0.3, track.x1, track.cy + 0.3)
+        if net in ports:
+            cell.pin(net, "metal3", mark)
+        else:
+            cell.label(net, "metal3", mark)
 
 
 def _tie_to_ring(cell, access):

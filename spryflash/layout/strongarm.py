@@ -5,7 +5,7 @@ from spryflash.primitives.geometry import Layout, Rect, centred, snap
 from spryflash.sizing import strongarm as sizing
 
 from .bias import bias_layout
-from .comparator import _even, _tie_to_ring, matched_style
+from .comparator import _tie_to_ring, finish_routing, label_tracks, matched_style, outer_ring
 from .composite import Composite
 from .router import ChannelRouter
 
@@ -26,7 +26,6 @@ RING_GAP = 0.8         # between the two shared rings
 GATE_GAP = 0.8         # between stacked gates
 GATE_CLEARANCE = 0.5   # far ring's tie line to the lowest gates
 WELL_SPACE = 1.3       # far ring's well to the gates' wells (nwell.2a)
-RING_MARGIN = 0.6      # outermost track to the outer ring
 # Latch nets run in m3 columns over the stack, A side left of the centre line. N runs only
 # below the pair, under the ends of OA and OB, and meets the switch's own source straps.
 COLUMNS = {"OA": [-2.4], "XA": [-1.6], "CLOCK": [-0.8, 0.8], "TAIL": [0.0], "XB": [1.6], "OB": [2.4],
@@ -257,45 +256,22 @@ class StrongArm(Composite):
                     continue
                 for where in ([side] if side else router.sides_of(net)):
                     router.connect(cell, access, net, where, owner=box)
-        bridge_y = snap(core.y1 + 0.6)
-        for net in BRIDGED:
-            router.bridge(cell, net, bridge_y)
-            bridge_y = snap(bridge_y + 0.6)
         mirrored = [(("left", left), ("right", right)) for left, right in zip(_flat(LEFT), _flat(RIGHT))]
         mirrored += [(("column", left, left_x), ("column", right, right_x))
                      for left, left_x, right, right_x in mirrored_columns]
-        router.tracks(cell, mirrored=mirrored)
+        top = finish_routing(cell, router, core, BRIDGED, mirrored)
 
         # OUTER RING
-        low, high = router.extent()
-        ring_box = Rect(snap(low - RING_MARGIN), snap(core.y0 - RING_MARGIN),
-                        snap(high + RING_MARGIN), snap(bridge_y + RING_MARGIN))
-        ring = GuardRing("ptap", _even(ring_box), name=self.name + "_ring")
-        ring.draw(cell, net="VSS", label=False)
+        outer_ring(cell, router, core, top, self.name + "_ring")
         # The outer ring's substrate fill covers the shared n-well ring, which is drawn in this
         # cell too, so its well is painted again on top.
         for shared, _, _ in rings:
             if shared.kind == "nwell":
                 cell.paint("nwell", shared.outer)
-        vss = router.track_rect("left", "VSS")
-        tie_y = snap(vss.y0 + 0.3)
-        cell.via("via1", Rect(ring.centre.x0 - 0.13, tie_y - 0.13, ring.centre.x0 + 0.13, tie_y + 0.13))
-        cell.paint("metal2", Rect(ring.centre.x0 - 0.13, tie_y - 0.18, vss.x1, tie_y + 0.18))
-        cell.paint("via2", Rect(vss.cx - 0.14, tie_y - 0.14, vss.cx + 0.14, tie_y + 0.14))
 
         # LABELS
-        right_nets = ("VREF", "OBI", "SB", "TB")
-        inner = ("XA", "XB", "OA", "OB", "TAIL", "N", "OAI", "OBI", "SA", "SB")
-        for net in self.ports + inner:
-            if net in columns:
-                track = router.track_rect("column", net, columns[net][0])
-            else:
-                track = router.track_rect("right" if net in right_nets else "left", net)
-            mark = Rect(track.x0, track.cy - 0.3, track.x1, track.cy + 0.3)
-            if net in self.ports:
-                cell.pin(net, "metal3", mark)
-            else:
-                cell.label(net, "metal3", mark)
+        label_tracks(cell, router, self.ports, ("XA", "XB", "OA", "OB", "TAIL", "N", "OAI", "OBI", "SA", "SB"),
+                     columns, ("VREF", "OBI", "SB", "TB"))
         return cell
 
     @property

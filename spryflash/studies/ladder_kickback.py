@@ -25,13 +25,10 @@ COMMAND = "python -m spryflash.studies.ladder_kickback"
 RECORD = Path(__file__).resolve().parents[2] / "doc" / "ladder_kickback.csv"
 
 # QUANTIZER
-TAPS = 31
-VREFN = 0.55                    # V
-VREFP = 1.35                    # V
-LSB = (VREFP - VREFN) / (TAPS + 1)
-SEGMENT_RESISTANCE = 100.0      # Ohm
-TAP_CAPACITANCE = 3e-12         # F on every tap
-INPUT_RESISTANCE = 50.0         # Ohm, VIN's source
+TAPS, VREFN, VREFP, LSB = kickback_bench.TAPS, kickback_bench.VREFN, kickback_bench.VREFP, kickback_bench.LSB
+SEGMENT_RESISTANCE = kickback_bench.SEGMENT_RESISTANCE
+TAP_CAPACITANCE = kickback_bench.TAP_CAPACITANCE
+INPUT_RESISTANCE = kickback_bench.INPUT_RESISTANCE
 FIRST_EDGE = 1e-9               # s
 PERIOD = 4e-9
 HIGH_TIME = 1.98e-9             # s, CLK high between its 20 ps edges
