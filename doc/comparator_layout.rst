@@ -44,10 +44,12 @@ pairs, mirrored about the centre line. VIN, VREF, BIAS, the gates' nets and the 
 metal3 tracks at both sides; VIN and BIAS share their tracks with OAI and SA, whose stretches lie
 above them. A p-tap ring on VSS encloses the cell, and every port is labelled on metal3.
 
-The first drawing loaded OB with 0.5 fF more to VSS than OA (3.57 against 3.05 fF): the top
-line of latchin lay 0.145 um from the shared ring's shield, and its bottom line 0.575 um from
-the shield of the pair's own ring. The same distance is now left above the row (3.05 against
-3.03 fF), which moved the trip points by +0.3 to +0.6 mV towards the tap (section Trip points).
+The first drawing loaded OB with 0.5 fF more to VSS than OA (3.57 against 3.05 fF in the
+netlist of ``signoff extract`` on the cells of commit e3af6d2): the top line of latchin lay
+0.145 um from the shared ring's shield, and its bottom line 0.575 um from the shield of the
+pair's own ring. The same distance is now left above the row (3.05 against 3.03 fF, the same
+command on the cells of commit 1941cb6), which moved the trip points by +0.3 to +0.6 mV towards
+the tap (section Trip points).
 
 Sign-off
 --------
@@ -229,7 +231,8 @@ energy all miss by far:
 - The energy counts the charge of every node that the decision empties. To split it, the
   study's bench (taps 1, 4 and 7 of the native cell and 8, 16 and 31 of the lvt cell, tt,
   10 uA, cells of commit e3af6d2) was run on the extracted netlist with and without its wiring
-  capacitors: 490 to 750 fJ with them, 324 to 465 fJ without, and 272 to 411 fJ on the
+  capacitors, through ``bench_deck`` and ``parse_bench`` of ``spryflash.studies.current_tail``
+  called from a short script that is not kept in the repository: 490 to 750 fJ with them, 324 to 465 fJ without, and 272 to 411 fJ on the
   schematic. The wiring thus adds about 170 to 290 fJ and the junctions about 50 fJ; even a
   layout with no wiring capacitance would miss 280 fJ.
 

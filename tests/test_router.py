@@ -102,3 +102,14 @@ def test_nets_may_share_a_track_on_stretches_that_do_not_meet():
         crowded.tracks(layout)
     with pytest.raises(RoutingError, match="twice on the left"):
         ChannelRouter([("A", "B"), "A"], ["C"], core)
+
+
+def test_shared_track_refuses_a_meeting_in_either_order():
+    core = Rect(-2, -5, 2, 5)
+    for lower, upper in (("A", "B"), ("B", "A")):
+        router = ChannelRouter([("A", "B")], ["C"], core)
+        layout = Layout("top")
+        router.connect(layout, Access("P", "metal2", -4.0, -2.0, 2.0), lower, "left")
+        router.connect(layout, Access("Q", "metal2", -3.2, -2.0, 2.0), upper, "left")
+        with pytest.raises(RoutingError, match="meet on their shared track"):
+            router.tracks(layout)
