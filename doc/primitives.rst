@@ -101,9 +101,10 @@ and extraction pass for all 37 cells in ``signoff run signoff/primitives.toml`` 
      - simple and cascoded, nfet_01v8_lvt 1:1 (2 x 1/0.5), nfet_01v8 1:2 (2 x 2/1),
        pfet_01v8_lvt 1:1 (2 x 1/0.5), pfet_01v8 1:2 (2 x 4/1)
      - 39.8 to 265.5
-     - cascoded 1:2 ratio error: nfet 358 / 203 / 718 ppm, pfet -134 / -131 / -111 ppm
-       (within 2000 ppm); output resistance: nfet 28.7 / 33.5 / 21.9 MOhm, pfet
-       82.5 / 110.6 / 51.2 MOhm (at least 10 MOhm)
+     - cascoded 1:2 ratio error at IN 10 uA, OUT 0.9 V and VC 0.4 V beyond the voltage of IN
+       (above it for the nfet, below it for the pfet): nfet 358 / 203 / 718 ppm, pfet
+       -134 / -131 / -111 ppm (within 2000 ppm); output resistance from OUT 0.8 to 1.0 V:
+       nfet 28.7 / 33.5 / 21.9 MOhm, pfet 82.5 / 110.6 / 51.2 MOhm (at least 10 MOhm)
      - ratio 2 against 2.00076 (nfet) and 1.99974 (pfet); gm ro ro 28.99 against 27.77 MOhm
        (nfet) and 83.71 against 87.70 MOhm (pfet)
    * - LadderArray
